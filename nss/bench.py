@@ -1,17 +1,23 @@
 """The block's bench: the PRBS transient and two DC operating points, measured twice.
 
-usage: python -m nss.bench [--dut FILE] [--label L] [--corner typical]
-       writes build/bench/<label>/<corner>/results.json and eye.png; exit 1 with 'error:' on failure
+usage: python -m nss.bench [--dut FILE] [--label L] [--name N] [--corner typical]
+       writes build/bench/<name>/<corner>/results.json and eye.png (name: the label unless given);
+       exit 1 with 'error:' on failure
 
 Every figure is measured in Python from the raw files (nss/measure.py) and again by ngspice's own
 `meas` / `print` in the same runs ('independent'): crossing times, energy, overstress and the
 operating points in the runs themselves, the sample values at the Python eye's sample times and the
 mean level in a short second ngspice pass that loads the transient's raw file.
 
+Every output of the block (the specification's interface: vop carries the data, vom its
+complement) is judged against the bits it carries: its eye, bit errors and DC level. The rows the
+brief states for 'the output' take the worst output (detail.worst names it); the rate is met only
+when every output meets it.
+
 Timing: bit k of the sent sequence (lead zeros, the PRBS7 pattern, a tail holding its last bit)
 leaves the source at k*UI; t0 = edge/2 is the source's first mid-level point. The pattern bits
-as they reach the output span [t0 + lead*UI + L, t0 + (lead+bits)*UI + L], L the measured
-latency: energy and DC level are taken over that window.
+as they reach an output span [t0 + lead*UI + L, t0 + (lead+bits)*UI + L], L that output's
+measured latency: its DC level is taken over that window, the energy over the data output's.
 """
 from __future__ import annotations
 
@@ -60,15 +66,17 @@ def _load(spec) -> dict:
     return dict(up=up, lo=lo, pre=pre, c_mod=_g(spec.c_mod))
 
 
-class Plan:
-    """Timing, levels and net names of one bench at one corner."""
+class Conditions:
+    """Timing, levels and bits of the PRBS bench at one corner, from the specification alone (the
+    bench runs under them and the spec check re-measures under them, never under a report's)."""
 
-    def __init__(self, spec, corner: str, dut_text: str, devices: list[dict]):
+    def __init__(self, spec, corner: str):
         self.spec, self.c = spec, spec.corner(corner)
+        self.corner = corner
         self.ui, self.edge = 1.0 / spec.rate, spec.edge
         self.pattern = stimulus.prbs7(spec.bits)
         self.seq = stimulus.sequence(self.pattern, spec.lead_bits, TAIL)
-        self.first, self.count = spec.lead_bits, spec.bits
+        self.first, self.count, self.tail = spec.lead_bits, spec.bits, TAIL
         self.t0 = self.edge / 2
         self.stop = len(self.seq) * self.ui
         vdd = self.c["vdd_v"]
@@ -76,6 +84,32 @@ class Plan:
         self.v = dict(vdd=vdd, vddh=spec.vddh * vdd / spec.vdd, vdrv=vdd, vddo=spec.vddh * vdd / spec.vdd,
                       vddc=vdd)
         self.vth = 1.5 * vdd
+        self.outputs = list(spec.outputs)
+
+    def bits(self, out: str) -> list[int]:
+        """The sent bits as output `out` carries them (the complement where the spec says so)."""
+        return [1 - b for b in self.seq] if self.spec.outputs[out] else list(self.seq)
+
+    def edges(self, direction: int, out: str | None = None) -> list[float]:
+        """Source mid-level times of the judged edges of one direction of the bits that `out`
+        carries (the sent bits when out is None), in order."""
+        s, res = (self.bits(out) if out else self.seq), []
+        for k in range(self.first, min(self.first + self.count, len(s) - 1) + 1):
+            if s[k] != s[k - 1] and (1 if s[k] else -1) == direction:
+                res.append(self.t0 + k * self.ui)
+        return res
+
+    def window(self, latency: float) -> tuple[float, float]:
+        """The pattern bits as they reach an output of this latency."""
+        lat = latency if np.isfinite(latency) else 0.0
+        return (self.t0 + self.first * self.ui + lat, self.t0 + (self.first + self.count) * self.ui + lat)
+
+
+class Plan(Conditions):
+    """The bench's conditions with its DUT: net names and the pairs the overstress row holds."""
+
+    def __init__(self, spec, corner: str, dut_text: str, devices: list[dict]):
+        super().__init__(spec, corner)
         ports = netlist.subckt_ports(dut_text, spec.block)
         if ports != list(spec.ports):
             raise BenchError(f"the DUT's .subckt {spec.block} ports {ports} differ from the "
@@ -93,17 +127,9 @@ class Plan:
         return f"v(xdut.{net})"
 
     def saved(self) -> list[str]:
-        base = ["v(din)", "v(dinb)", "v(vip)", "v(vim)", "v(vop)", "v(vom)", "v(vdd)", "v(vddh)",
-                "i(vdd)", "i(vddh)", "v(outp)", "v(outm)"]
+        base = ["v(din)", "v(dinb)", "v(vip)", "v(vim)"] + [f"v({o})" for o in self.outputs] + \
+               ["v(vdd)", "v(vddh)", "i(vdd)", "i(vddh)", "v(outp)", "v(outm)"]
         return base + [x for x in (self.vec(n) for n in self.nets) if x and x not in base]
-
-    def edges(self, direction: int) -> list[float]:
-        """Source mid-level times of the judged input edges of one direction, in order."""
-        s, out = self.seq, []
-        for k in range(self.first, min(self.first + self.count, len(s) - 1) + 1):
-            if s[k] != s[k - 1] and (1 if s[k] else -1) == direction:
-                out.append(self.t0 + k * self.ui)
-        return out
 
     def pairs(self) -> list[tuple[str, str]]:
         """The distinct net pairs that the overstress check holds (same-net pairs are 0 V)."""
@@ -148,14 +174,15 @@ def _diff(plan: Plan, a: str, b: str) -> str:
 
 
 def prbs_meas(plan: Plan) -> list[str]:
-    """ngspice measurements known before the run: every judged crossing of v(vop) through the
-    mid-level, one more of each direction that must fail (an extra crossing otherwise), and the
-    max and min of every overstress pair's difference over the whole run."""
+    """ngspice measurements known before the run: for each output, every judged crossing through
+    the mid-level of the bits it carries, one more of each direction that must fail (an extra
+    crossing otherwise); and the max and min of every overstress pair's difference over the run."""
     td = plan.t0 + plan.first * plan.ui
     out = []
-    for d, kw in ((1, "rise"), (-1, "fall")):
-        for k in range(1, len(plan.edges(d)) + 2):
-            out.append(f"meas tran c{kw}{k} when v(vop)={_g(plan.vth)} {kw}={k} td={td:.9e}")
+    for o in plan.outputs:
+        for d, kw in ((1, "rise"), (-1, "fall")):
+            for k in range(1, len(plan.edges(d, o)) + 2):
+                out.append(f"meas tran c{o}{kw}{k} when v({o})={_g(plan.vth)} {kw}={k} td={td:.9e}")
     for j, (a, b) in enumerate(plan.pairs()):
         out += [f"let osd{j} = {_diff(plan, a, b)}", f"meas tran osmax{j} max osd{j}",
                 f"meas tran osmin{j} min osd{j}"]
@@ -170,14 +197,16 @@ def prbs_deck(plan: Plan) -> str:
     return _env().get_template("prbs.j2").render(**ctx)
 
 
-def post_deck(raw_rel: str, samples: list[float], window: tuple[float, float]) -> str:
-    """A pass without a circuit: load the transient's raw file, measure v(vop) at the Python eye's
-    sample times, its mean and the rails' charge over the pattern window, and quit."""
+def post_deck(raw_rel: str, outputs: dict, window: tuple[float, float]) -> str:
+    """A pass without a circuit: load the transient's raw file; for each output (`outputs` maps it
+    to its sample times and its pattern window) measure it at the Python eye's sample times and
+    its mean; and the rails' charge over the energy window; then quit."""
     a, b = window
     lines = ["* post-measurement of the PRBS run", ".control", f"load {raw_rel}"]
-    lines += [f"meas tran s{k} find v(vop) at={ts:.12e}" for k, ts in enumerate(samples)]
-    lines += [f"meas tran vopavg avg v(vop) from={a:.12e} to={b:.12e}",
-              f"meas tran qvdd integ i(vdd) from={a:.12e} to={b:.12e}",
+    for o, (samples, (oa, ob)) in outputs.items():
+        lines += [f"meas tran s{o}{k} find v({o}) at={ts:.12e}" for k, ts in enumerate(samples)]
+        lines.append(f"meas tran avg{o} avg v({o}) from={oa:.12e} to={ob:.12e}")
+    lines += [f"meas tran qvdd integ i(vdd) from={a:.12e} to={b:.12e}",
               f"meas tran qvddh integ i(vddh) from={a:.12e} to={b:.12e}", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -211,9 +240,45 @@ def _need(vals: dict, names: list[str], what: str) -> list[float]:
 
 
 def _eye_ok(spec, corner: str, errors: int, height: float, width: float) -> bool:
-    """The rate row's verdict: no bit error and both eye rows met at this corner's limits."""
+    """The rate row's verdict on one output: no bit error and both eye rows met at this corner."""
     rv, rh = spec.rows["eye_vertical"], spec.rows["eye_horizontal"]
     return errors == 0 and rv.passes(height, corner) and rh.passes(width, corner)
+
+
+def row_figures(cond: Conditions, per: dict) -> tuple[dict, dict]:
+    """The rows the brief states for 'the output', from each output's eye and level (`per` maps an
+    output to {'height', 'width', 'errors', 'dc_level'}): the worst output per row, and the rate
+    met only when every output meets it. Returns (figures, {row: the output that sets it})."""
+    rows = cond.spec.rows
+    figs, where = {}, {}
+    for rid, key in (("eye_vertical", "height"), ("eye_horizontal", "width"), ("dc_level", "dc_level")):
+        where[rid], figs[rid] = measure.worst({o: per[o][key] for o in per}, rows[rid].kind)
+    ok = {o: _eye_ok(cond.spec, cond.corner, p["errors"], p["height"], p["width"]) for o, p in per.items()}
+    figs["data_rate"] = cond.spec.rate if all(ok.values()) else 0.0
+    where["data_rate"] = ", ".join(o for o in per if not ok[o]) or "every output"
+    return figs, where
+
+
+def output_measures(cond: Conditions, raw: ngspice.Raw) -> dict:
+    """Every output's eye (against the bits it carries), DC level over its own pattern window and
+    nominal duty-cycle distortion, from the PRBS run's raw file: {output: {...}}. The bench and the
+    spec check both call this, so the check re-makes the report's figures with the same code."""
+    t, res = raw.t, {}
+    for o in cond.outputs:
+        v = raw[f"v({o})"]
+        e = measure.eye(t, v, cond.bits(o), cond.ui, cond.t0, cond.vth, cond.first, cond.count)
+        win = cond.window(e["latency"])
+        dc = measure.dc_level(t, v, win[0], win[1], cond.vth)
+        dcd = measure.dcd(e["crossing_times"], e["crossing_dirs"], cond.ui) if not e["closed"] else None
+        res[o] = dict(eye=e, height=e["height"], width=e["width"], errors=e["errors"], latency=e["latency"],
+                      window=list(win), mean=dc["mean"], dc_level=dc["value"], dcd=dcd)
+    return res
+
+
+def energy(cond: Conditions, raw: ngspice.Raw, window: tuple[float, float]) -> dict:
+    """The block's energy per bit over the energy window (measure.energy_per_bit)."""
+    pins = {p: (raw[f"v({p})"], -raw[f"i({p})"]) for p in ("vdd", "vddh")}
+    return measure.energy_per_bit(raw.t, pins, window[0], cond.count, cond.ui)
 
 
 def _statics(plan: Plan, label: str):
@@ -237,19 +302,20 @@ def _statics(plan: Plan, label: str):
     return measure.static_current(py), ind, levels
 
 
-def _independent_eye(plan: Plan, vals: dict, samples: list[float], sent: list[int]) -> dict:
-    """The eye from ngspice's crossing times (k-th rise/fall paired with the k-th input edge of
-    that direction) and its values at the sample times; the same definitions as measure.eye."""
+def _independent_eye(plan: Plan, vals: dict, samples: list[float], sent: list[int], out: str) -> dict:
+    """The eye of output `out` from ngspice's crossing times (k-th rise/fall paired with the k-th
+    edge of that direction in the bits it carries) and its values at the sample times; the same
+    definitions as measure.eye."""
     devs, missing, extra = [], 0, 0
     for d, kw in ((1, "rise"), (-1, "fall")):
-        te = plan.edges(d)
+        te = plan.edges(d, out)
         for k, tk in enumerate(te, 1):
-            tc = vals[f"c{kw}{k}"]
+            tc = vals[f"c{out}{kw}{k}"]
             if tc is None:
                 missing += 1
             else:
                 devs.append(tc - tk)
-        extra += vals[f"c{kw}{len(te) + 1}"] is not None
+        extra += vals[f"c{out}{kw}{len(te) + 1}"] is not None
     vs = np.array(samples)
     sent = np.array(sent)
     height = float(vs[sent == 1].min() - vs[sent == 0].max())
@@ -277,78 +343,80 @@ def independent_overstress(plan: Plan, vals: dict) -> dict:
     return best | dict(table=table)
 
 
-def _ngspice_figures(plan: Plan, run: ngspice.Run, e: dict, win: tuple, post_label: str,
-                     corner: str) -> tuple[dict, dict]:
+def _ngspice_figures(plan: Plan, run: ngspice.Run, per: dict, win: tuple, post_label: str) -> tuple[dict, dict]:
     """The independent figures (all but the static current) from the transient's own `meas`
-    results and from a post pass at the Python eye's sample times and pattern window."""
+    results and from a post pass at each output's Python sample times and pattern window."""
     mv = parse_meas(run.log, [ln.split()[2] for ln in prbs_meas(plan) if ln.startswith("meas")])
-    post = ngspice.run(post_deck("../prbs/out.raw", e["sample_times"], win), post_label, raw=False)
-    names = [f"s{k}" for k in range(len(e["sample_times"]))]
-    pv = parse_meas(post.log, names + ["vopavg", "qvdd", "qvddh"])
-    samples = _need(pv, names, "v(vop) at the sample times")
-    avg, qvdd, qvddh = _need(pv, ["vopavg", "qvdd", "qvddh"], "the pattern window's mean and charge")
-    ie = _independent_eye(plan, mv, samples, e["sent"])
+    post = ngspice.run(post_deck("../prbs/out.raw", {o: (per[o]["eye"]["sample_times"], per[o]["window"])
+                                                     for o in plan.outputs}, win), post_label, raw=False)
+    names = [f"s{o}{k}" for o in plan.outputs for k in range(len(per[o]["eye"]["sample_times"]))]
+    pv = parse_meas(post.log, names + [f"avg{o}" for o in plan.outputs] + ["qvdd", "qvddh"])
+    qvdd, qvddh = _need(pv, ["qvdd", "qvddh"], "the energy window's charge")
+    ind = {}
+    for o in plan.outputs:
+        n = len(per[o]["eye"]["sample_times"])
+        samples = _need(pv, [f"s{o}{k}" for k in range(n)], f"v({o}) at the sample times")
+        (avg,) = _need(pv, [f"avg{o}"], f"the mean of v({o})")
+        ie = _independent_eye(plan, mv, samples, per[o]["eye"]["sent"], o)
+        ind[o] = ie | dict(mean=avg, dc_level=abs(avg - plan.vth) / plan.vth)
+    figs, where = row_figures(plan, ind)
     os_ind = independent_overstress(plan, mv)
-    ok = _eye_ok(plan.spec, corner, ie["errors"], ie["height"], ie["width"])
-    figs = dict(data_rate=plan.spec.rate if ok else 0.0, eye_vertical=ie["height"],
-                eye_horizontal=ie["width"],
-                # the rails are ideal DC sources: energy = V x charge, the charge into the block -Q
-                energy=-(plan.v["vdd"] * qvdd + plan.v["vddh"] * qvddh) / plan.count,
-                overstress=os_ind["value"], dc_level=abs(avg - plan.vth) / plan.vth)
-    detail = dict(independent_overstress_worst=os_ind, independent_bit_errors=ie["errors"],
-                  independent_latency=ie["latency"], independent_eye_centre=ie["centre"],
-                  independent_vop_mean=avg)
-    return figs, detail
+    # the rails are ideal DC sources: energy = V x charge, the charge into the block -Q
+    figs |= dict(energy=-(plan.v["vdd"] * qvdd + plan.v["vddh"] * qvddh) / plan.count,
+                 overstress=os_ind["value"])
+    return figs, dict(independent_overstress_worst=os_ind, independent_outputs=ind, independent_worst=where)
 
 
 def run_bench(dut_text: str, devices: list[dict], corner: str = "typical", label: str = "schematic",
-              out_dir: Path | str | None = None) -> dict:
+              out_dir: Path | str | None = None, name: str | None = None) -> dict:
     """Render and run the PRBS transient and the two operating points of `dut_text` (a .subckt of
     the block; `devices` its MOS devices with nets named inside it), measure every figure in
-    Python and by ngspice, write results.json (and eye.png) in out_dir, and return the results."""
+    Python and by ngspice, write results.json (and eye.png) in out_dir, and return the results.
+    `label` is the netlist (schematic or extracted); `name` (default: the label) names the run's
+    folders, so that a case's run never overwrites the sign-off run of the same netlist."""
     spec = specmod.load()
-    out = Path(out_dir) if out_dir else OUT / label / corner
+    name = name or label
+    out = Path(out_dir) if out_dir else OUT / name / corner
     out.mkdir(parents=True, exist_ok=True)
     res_file = out / "results.json"
     res_file.unlink(missing_ok=True)      # a failed run must not leave an older result behind
     plan = Plan(spec, corner, dut_text, devices)
-    sim = f"bench/{label}/{corner}"
+    sim = f"bench/{name}/{corner}"
     static, static_ind, levels = _statics(plan, sim)      # fast, and a lost latch stops here
 
     deck = prbs_deck(plan)
     run = ngspice.run(deck, f"{sim}/prbs")
     raw = run.raw
-    t, vop = raw.t, raw["v(vop)"]
-    e = measure.eye(t, vop, plan.seq, plan.ui, plan.t0, plan.vth, plan.first, plan.count)
-    lat = e["latency"] if np.isfinite(e["latency"]) else 0.0
-    win = (plan.t0 + plan.first * plan.ui + lat, plan.t0 + (plan.first + plan.count) * plan.ui + lat)
-    pins = {p: (raw[f"v({p})"], -raw[f"i({p})"]) for p in ("vdd", "vddh")}
-    en = measure.energy_per_bit(t, pins, win[0], plan.count, plan.ui)
-    dc = measure.dc_level(t, vop, win[0], win[1], plan.vth)
+    t = raw.t
+    per = output_measures(plan, raw)
+    figs, where = row_figures(plan, per)
+    win = tuple(per[plan.outputs[0]]["window"])          # the energy window: the data output's
+    en = energy(plan, raw, win)
     waves = {n: (np.zeros_like(t) if plan.vec(n) is None else raw[plan.vec(n)]) for n in plan.nets}
     os_ = measure.overstress(waves, devices, tuple(spec.raw["overstress"]["pairs"]),
                              spec.raw["overstress"]["model"] + "_")
-    dcd = measure.dcd(e["crossing_times"], e["crossing_dirs"], plan.ui) if not e["closed"] else None
-    # the block's input has the predriver's own distortion: for information beside vop's
+    # the block's input has the predriver's own distortion: for information beside the outputs'
     ei = measure.eye(t, raw["v(vip)"], plan.seq, plan.ui, plan.t0, plan.v["vdd"] / 2, plan.first,
                      plan.count)
     dcd_vip = measure.dcd(ei["crossing_times"], ei["crossing_dirs"], plan.ui) if not ei["closed"] else None
 
-    ind, ind_detail = _ngspice_figures(plan, run, e, win, f"{sim}/post", corner)
+    ind, ind_detail = _ngspice_figures(plan, run, per, win, f"{sim}/post")
     ind["static_current"] = max(static_ind.values())
-    rate = spec.rate if _eye_ok(spec, corner, e["errors"], e["height"], e["width"]) else 0.0
+    outputs = {o: dict(height=p["height"], width=p["width"], errors=p["errors"],
+                       decision_errors=p["eye"]["decision_errors"], missing_crossings=p["eye"]["missing"],
+                       extra_crossings=p["eye"]["extra"], latency=p["latency"], eye_centre=p["eye"]["centre"],
+                       eye_width_raw=p["eye"]["width_raw"], eye_height_raw=p["eye"]["height_raw"],
+                       mean=p["mean"], dc_level=p["dc_level"], dcd_nominal=p["dcd"], window=p["window"])
+               for o, p in per.items()}
     res = dict(
-        figures=dict(data_rate=rate, eye_vertical=e["height"], eye_horizontal=e["width"],
-                     energy=en["per_bit"], static_current=static["value"], overstress=os_["worst"]["value"],
-                     dc_level=dc["value"]),
+        figures=figs | dict(energy=en["per_bit"], static_current=static["value"],
+                            overstress=os_["worst"]["value"]),
         independent=ind,
         detail=dict(
+            outputs=outputs, worst=where, bit_errors=sum(p["errors"] for p in per.values()),
+            bits_judged=plan.count, independent_bit_errors=sum(x["errors"] for x in ind_detail["independent_outputs"].values()),
             overstress_worst=os_["worst"], overstress_table=os_["table"],
-            bit_errors=e["errors"], decision_errors=e["decision_errors"], missing_crossings=e["missing"],
-            extra_crossings=e["extra"], bits_judged=e["bits_judged"], latency=e["latency"],
-            eye_centre=e["centre"], eye_width_raw=e["width_raw"], eye_height_raw=e["height_raw"],
-            dcd_nominal=dcd, dcd_vip=dcd_vip, latency_vip=ei["latency"], energy_per_pin=en["pins"],
-            vop_mean=dc["mean"], window=list(win),
+            dcd_vip=dcd_vip, latency_vip=ei["latency"], energy_per_pin=en["pins"], window=list(win),
             static_per_state=static["per_state"], static_state=static["state"],
             static_levels=levels, independent_static_per_state=static_ind, **ind_detail),
         run=dict(command="ngspice -b deck.cir", commit=commit(), folders=[f"build/sim/{sim}/{x}" for x in
@@ -361,42 +429,61 @@ def run_bench(dut_text: str, devices: list[dict], corner: str = "typical", label
         for part in ("figures", "independent"):
             if not np.isfinite(res[part][k]):
                 raise BenchError(f"{part} {k} is not a number: {res[part][k]}")
-    plot_eye(t, vop, plan, e, out / "eye.png", label, corner)
+    plot_eye(raw, plan, per, out / "eye.png", label, corner)
     tmp = out / "results.json.tmp"
     tmp.write_text(json.dumps(res, indent=1) + "\n")
     os.replace(tmp, res_file)
     return res
 
 
-def plot_eye(t, v, plan: Plan, e: dict, path: Path, label: str, corner: str) -> None:
-    """vop folded over two UI around the eye's sample point, with the mid-level and the samples."""
+def plot_eye(raw, plan: Plan, per: dict, path: Path, label: str, corner: str) -> None:
+    """Each output folded over two UI around its eye's sample point, with the mid-level, one
+    panel per output (the row's figure is the worst of them)."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    ui, lat = plan.ui, (e["latency"] if np.isfinite(e["latency"]) else 0.0)
-    a, b = plan.t0 + plan.first * ui + lat, plan.t0 + (plan.first + plan.count) * ui + lat
-    m = (t >= a) & (t <= b)
-    x = np.mod(t[m] - (a + e["centre"]) + ui, 2 * ui)
-    y = v[m].copy()
-    brk = np.nonzero(np.diff(x) < 0)[0] + 1          # break the line where it wraps
-    x, y = np.insert(x, brk, np.nan), np.insert(y, brk, np.nan)
-    fig, ax = plt.subplots(figsize=(6, 4), dpi=110)
-    ax.plot(x / ui, y, lw=0.6, color="tab:blue")
-    ax.axhline(plan.vth, color="grey", lw=0.8, ls="--")
-    ax.axvline(1.0, color="tab:red", lw=0.8)
-    ax.set_xlabel("time (UI), sample point at 1")
-    ax.set_ylabel("v(vop) (V)")
-    ax.set_title(f"{plan.spec.block} {label} {corner}: eye {e['width']:.3f} UI, {e['height'] * 1e3:.0f} mV, "
-                 f"{e['errors']} errors", fontsize=9)
+    ui, t = plan.ui, raw.t
+    fig, axes = plt.subplots(len(per), 1, figsize=(6, 3.2 * len(per)), dpi=110, sharex=True, squeeze=False)
+    for ax, (o, p) in zip(axes[:, 0], per.items()):
+        a, b = p["window"]
+        m = (t >= a) & (t <= b)
+        x = np.mod(t[m] - (a + p["eye"]["centre"]) + ui, 2 * ui)
+        y = raw[f"v({o})"][m].copy()
+        brk = np.nonzero(np.diff(x) < 0)[0] + 1          # break the line where it wraps
+        x, y = np.insert(x, brk, np.nan), np.insert(y, brk, np.nan)
+        ax.plot(x / ui, y, lw=0.6, color="tab:blue")
+        ax.axhline(plan.vth, color="grey", lw=0.8, ls="--")
+        ax.axvline(1.0, color="tab:red", lw=0.8)
+        ax.set_ylabel(f"v({o}) (V)")
+        bits = "complement" if plan.spec.outputs[o] else "data"
+        ax.set_title(f"{plan.spec.block} {label} {corner}, {o} ({bits}): eye {p['width']:.3f} UI, "
+                     f"{p['height'] * 1e3:.0f} mV, {p['errors']} errors", fontsize=9)
+    axes[-1, 0].set_xlabel("time (UI), sample point at 1")
     fig.tight_layout()
     fig.savefig(path)
     plt.close(fig)
+
+
+def dut_devices(text: str) -> list[dict]:
+    """The MOS devices of a DUT netlist with their nets as named inside the block: an extracted
+    netlist (verification/pex.py's wrapper of the kpex subckt) or a schematic one."""
+    spec = specmod.load()
+    if re.search(rf"(?im)^\.subckt\s+{spec.block}_kpex\s", text):
+        from verification import pex
+        devs = pex.devices(text, spec.block, spec.ports)
+    else:
+        devs = netlist.devices(text)
+    if not devs:
+        raise BenchError("the DUT netlist has no MOS device")
+    return devs
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(prog="python -m nss.bench", description=__doc__.split("\n")[0])
     ap.add_argument("--dut", help="ngspice file holding the block's .subckt (default: the schematic)")
     ap.add_argument("--label", help="netlist label (default: schematic, or the file's stem)")
+    ap.add_argument("--name", help="names the run's folders build/bench/NAME and build/sim/bench/NAME "
+                                   "(default: the label)")
     ap.add_argument("--corner", default="typical")
     a = ap.parse_args(argv)
     try:
@@ -407,23 +494,23 @@ def main(argv=None) -> int:
             text, label = p.read_text(), a.label or p.stem
         else:
             text, label = netlist.render("spice"), a.label or "schematic"
-        if re.search(rf"(?im)^\.subckt\s+{specmod.load().block}_kpex\s", text):
-            # an extracted netlist (verification/pex.py): devices inside the kpex subckt
-            from verification import pex
-            devs = pex.devices(text, specmod.load().block, specmod.load().ports)
-        else:
-            devs = netlist.devices(text)
-        if not devs:
-            raise BenchError("the DUT netlist has no MOS device")
-        res = run_bench(text, devs, a.corner, label)
+        name = a.name or label
+        if not re.fullmatch(r"[\w.-]+", name):
+            raise BenchError(f"--name {name!r}: use letters, digits, '_', '.' or '-' (it names folders)")
+        res = run_bench(text, dut_devices(text), a.corner, label, name=name)
     except (BenchError, ngspice.SimError, measure.MeasureError, specmod.SpecError, netlist.NetlistError,
             jinja2.TemplateError, OSError, KeyError, ValueError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 1
     for k in FIGURES:
-        print(f"{k:15s} {res['figures'][k]:.6g}  (ngspice: {res['independent'][k]:.6g})")
+        at = res["detail"]["worst"].get(k)
+        print(f"{k:15s} {res['figures'][k]:.6g}  (ngspice: {res['independent'][k]:.6g})"
+              + (f"  [{at}]" if at else ""))
+    for o, p in res["detail"]["outputs"].items():
+        print(f"  {o}: eye {p['height'] * 1e3:.1f} mV, {p['width']:.3f} UI, {p['errors']} errors, "
+              f"mean {p['mean']:.4f} V (dc level {p['dc_level'] * 100:.2f} %)")
     print(f"worst overstress: {res['detail']['overstress_worst']}")
-    print(f"written: {(OUT / label / a.corner / 'results.json').relative_to(ROOT)}")
+    print(f"written: {(OUT / name / a.corner / 'results.json').relative_to(ROOT)}")
     return 0
 
 

@@ -7,11 +7,14 @@ usage: python -m nss.check [--report NETLIST=results.json ...] [--raw NETLIST=ou
 For each netlist and corner that the specification's `checks` names (schematic and extracted, at
 typical), the check reads the bench's report (results.json) and the PRBS run's raw file, and:
   1. fails on a missing or garbled report or raw file, a missing figure or one that is not a number;
-  2. re-measures the eye, the energy and the output mean from the raw file and fails unless the
-     report says the same (a report must belong to its run);
+  2. re-measures every output's eye, bit errors and DC level (each output against the bits it
+     carries, under the specification's conditions), the rows they make and the energy from the
+     raw file, and fails unless the report says the same (a report must belong to its run);
   3. fails unless each figure agrees with ngspice's own measure of it (the report's 'independent'
      part) within AGREE: tight enough to catch a factor of 2, a swapped edge or sense, min for max;
   4. judges each row against its limit: value, margin, pass or fail, and the run that made it.
+The rows the design brief states for 'the output' (rate, both eyes, DC level) are judged on every
+output of the block, the worst output being the row's figure and named in the verdict.
 The area row is the layout's prBoundary. A row that misses fails the check unless the unmet list
 holds it for that netlist and corner; a listed row that passes fails too (take it off the list); a
 row without a figure fails unless an unmet `not_built` item names it. The unmet list is printed
@@ -26,7 +29,7 @@ import sys
 from pathlib import Path
 
 
-from nss import measure, ngspice, stimulus
+from nss import bench, measure, ngspice
 from nss.gitinfo import commit
 from nss import spec as specmod
 
@@ -41,7 +44,7 @@ AGREE = {"data_rate": (0.0, 0.0), "eye_vertical": (2e-3, 0.0), "eye_horizontal":
          "energy": (0.0, 5e-3), "static_current": (0.0, 5e-3), "overstress": (2e-3, 0.0),
          "dc_level": (5e-4, 0.0)}
 # the floor under which a re-measured figure counts as the report's own (same code, same data)
-SAME = {"eye_vertical": 1e-9, "eye_horizontal": 1e-9, "energy": 1e-24, "dc_level": 1e-9}
+SAME = {"data_rate": 0.0, "eye_vertical": 1e-9, "eye_horizontal": 1e-9, "energy": 1e-24, "dc_level": 1e-9}
 UNITS = {"data_rate": (1e9, "Gb/s"), "eye_vertical": (1e-3, "mV"), "eye_horizontal": (1, "UI"),
          "energy": (1e-15, "fJ/bit"), "static_current": (1e-6, "uA"), "overstress": (1, "V"),
          "dc_level": (1e-2, "%"), "area": (1e-12, "um2"), "dcd": (1e-2, "%UI")}
@@ -116,24 +119,43 @@ def load_report(path: Path, netlist: str, corner: str) -> dict:
     return r
 
 
-def remeasure(raw_path: Path, rep: dict) -> dict:
-    """Eye, energy and output mean from the raw file, with the report's own timing."""
+def remeasure(raw_path: Path, rep: dict, cond) -> tuple[dict, dict, dict]:
+    """Each output's eye and DC level, the rows they make (worst output) and the energy, from the
+    raw file under the specification's conditions `cond` (bench.Conditions), with the bench's own
+    code. Returns (figures, {row: output}, {output: measures})."""
     try:
         raw = ngspice.Raw(raw_path)
     except ngspice.SimError as e:
         raise CheckError(str(e)) from None
-    run, win = rep["run"], rep["detail"]["window"]
-    seq = stimulus.sequence(stimulus.prbs7(int(run["bits"])), int(run["lead_bits"]), int(run["tail_bits"]))
     try:
-        t, vop = raw.t, raw["v(vop)"]
-        e = measure.eye(t, vop, seq, run["ui"], run["t0"], run["vth"], int(run["lead_bits"]), int(run["bits"]))
-        pins = {p: (raw[f"v({p})"], -raw[f"i({p})"]) for p in ("vdd", "vddh")}
-        en = measure.energy_per_bit(t, pins, win[0], int(run["bits"]), run["ui"])
-        dc = measure.dc_level(t, vop, win[0], win[1], run["vth"])
+        per = bench.output_measures(cond, raw)
+        figs, where = bench.row_figures(cond, per)
+        figs["energy"] = bench.energy(cond, raw, tuple(per[cond.outputs[0]]["window"]))["per_bit"]
     except (ngspice.SimError, measure.MeasureError) as err:
         raise CheckError(f"{raw_path}: {err}") from None
-    return dict(eye_vertical=e["height"], eye_horizontal=e["width"], energy=en["per_bit"],
-                dc_level=dc["value"])
+    return figs, where, per
+
+
+def output_problems(netlist: str, rep: dict, per: dict, raw: Path) -> list[str]:
+    """Each output's eye and level in the report against the raw file's, and against ngspice's
+    own measure of that output: a report must hold every output, not only the worst one."""
+    out = []
+    try:
+        mine, theirs = rep["detail"]["outputs"], rep["detail"]["independent_outputs"]
+        for o, p in per.items():
+            for k, row in (("height", "eye_vertical"), ("width", "eye_horizontal"), ("dc_level", "dc_level")):
+                if abs(float(mine[o][k]) - p[k]) > 1e-9 * abs(p[k]) + SAME[row]:
+                    out.append(f"{netlist}: {o} {k} in the report ({float(mine[o][k]):.6g}) is not what its raw "
+                               f"file {raw} gives ({p[k]:.6g})")
+                if not agrees(p[k], float(theirs[o][k]), row):
+                    out.append(f"{netlist}: {o} {k} {fmt(row, p[k])} disagrees with ngspice's own measure "
+                               f"{fmt(row, float(theirs[o][k]))}")
+            if int(mine[o]["errors"]) != p["errors"] or int(theirs[o]["errors"]) != p["errors"]:
+                out.append(f"{netlist}: {o} has {p['errors']} bit error(s) in its raw file; the report says "
+                           f"{mine[o]['errors']}, ngspice's own measure {theirs[o]['errors']}")
+    except (KeyError, TypeError, ValueError) as e:
+        raise CheckError(f"{netlist} report: no per-output figure {e} (the bench judges every output)") from None
+    return out
 
 
 def agrees(a: float, b: float, k: str) -> bool:
@@ -159,9 +181,11 @@ def area_of(gds: Path) -> float:
     return box.width() * box.height() * 1e-12
 
 
-def judge(spec, values: dict, unmet: dict) -> tuple[list[dict], list[str]]:
+def judge(spec, values: dict, unmet: dict, where: dict | None = None) -> tuple[list[dict], list[str]]:
     """Rows x (netlist, corner): verdicts, and the failures that fail the check.
-    values[(netlist, corner)][row] = figure or None (not measured)."""
+    values[(netlist, corner)][row] = figure or None (not measured); where[(netlist, corner)][row]
+    names the output that sets a per-output row's figure (its worst), printed with the verdict."""
+    where = where or {}
     built_out = {r for e in unmet["not_built"] for r in (e.get("rows") or [])}
     out, fails = [], []
     for rid, row in spec.rows.items():
@@ -176,12 +200,14 @@ def judge(spec, values: dict, unmet: dict) -> tuple[list[dict], list[str]]:
                 ok = margin >= 0
                 verdict = ("FAIL: passes but is on the unmet list" if ok and listed else
                            "pass" if ok else "UNMET (listed)" if listed else "FAIL")
-            if verdict.startswith("FAIL"):
-                fails.append(f"{rid} ({key[0]}, {key[1]}): {verdict}, value {fmt(rid, v)}, "
-                             f"limit {row.kind} {row.limit_text}")
+            at = where.get(key, {}).get(rid)
+            at_text = f" at {at}" if at else ""
             lim = row.limit_text if key[1] == "typical" or row.limit_corners is None else row.limit_corners_text
+            if verdict.startswith("FAIL"):
+                fails.append(f"{rid} ({key[0]}, {key[1]}): {verdict}, value {fmt(rid, v)}{at_text}, "
+                             f"limit {row.kind} {lim}")
             out.append(dict(row=rid, netlist=key[0], corner=key[1], value=v, margin=margin,
-                            verdict=verdict, limit=f"{row.kind} {lim}"))
+                            verdict=verdict, limit=f"{row.kind} {lim}", at=at))
     return out, fails
 
 
@@ -191,7 +217,8 @@ def unmet_lines(unmet: dict, judged: list[dict]) -> list[str]:
         if j["verdict"].startswith(("UNMET", "FAIL")) and j["value"] is not None:
             e = unmet["rows"].get((j["row"], j["netlist"], j["corner"]))
             why = f"best {e['best']}; {e['reason']}" if e else "not on the list: fails the check"
-            lines.append(f"row {j['row']} ({j['netlist']}, {j['corner']}): {fmt(j['row'], j['value'])} "
+            at = f" at {j['at']}" if j.get("at") else ""
+            lines.append(f"row {j['row']} ({j['netlist']}, {j['corner']}): {fmt(j['row'], j['value'])}{at} "
                          f"against {j['limit']}; {why}")
     lines += [f"not built: {e['item']}" for e in unmet["not_built"]]
     return lines
@@ -208,25 +235,27 @@ def run(reports: dict, raws: dict, gds: Path, unmet_path: Path) -> int:
     spec = specmod.load()
     unmet = load_unmet(unmet_path, spec)
     area = area_of(gds)
-    values, runs, problems = {}, {}, []
+    values, where, runs, problems = {}, {}, {}, []
     for netlist, corner in spec.checks:
         key = (netlist, corner)
         rep = load_report(Path(reports.get(netlist) or ROOT / "build" / "bench" / netlist / corner / "results.json"),
                           netlist, corner)
         raw = Path(raws.get(netlist) or ROOT / "build" / "sim" / "bench" / netlist / corner / "prbs" / "out.raw")
-        again = remeasure(raw, rep)
+        again, at, per = remeasure(raw, rep, bench.Conditions(spec, corner))
         for k, v in again.items():
             if abs(v - rep["figures"][k]) > 1e-9 * abs(v) + SAME[k]:    # the same code on the same data
                 problems.append(f"{netlist}: {k} in the report ({rep['figures'][k]:.6g}) is not what its raw "
                                 f"file {raw} gives ({v:.6g})")
+        problems += output_problems(netlist, rep, per, raw)
         for k in BENCH_FIGURES:
             a, b = rep["figures"][k], rep["independent"][k]
             if not agrees(a, b, k):
                 problems.append(f"{netlist}: {k} {fmt(k, a)} disagrees with ngspice's own measure {fmt(k, b)}")
         values[key] = {k: rep["figures"][k] for k in BENCH_FIGURES} | {"area": area, "dcd": None}
+        where[key] = at
         folder = next((f for f in rep["run"].get("folders", []) if f.endswith("/prbs")), "?")
         runs[key] = f"{rep['run'].get('command')} in {folder}, commit {rep['run'].get('commit', 'not recorded')}"
-    judged, fails = judge(spec, values, unmet)
+    judged, fails = judge(spec, values, unmet, where)
     print_table(spec, judged, values, runs, area)
     lines = unmet_lines(unmet, judged)
     write_outputs(judged, runs, lines, problems + fails)
@@ -243,7 +272,7 @@ def run(reports: dict, raws: dict, gds: Path, unmet_path: Path) -> int:
 def print_table(spec, judged, values, runs, area) -> None:
     keys = list(values)
     print(f"Spec check of {spec.block} (check run at commit {commit()})")
-    head = f"{'row':16s} {'limit':14s}" + "".join(f" {k[0] + ' ' + k[1]:>34s}" for k in keys)
+    head = f"{'row':16s} {'limit':14s}" + "".join(f" {k[0] + ' ' + k[1]:>40s}" for k in keys)
     print(head)
     by = {(j["row"], j["netlist"], j["corner"]): j for j in judged}
     for rid in spec.rows:
@@ -251,9 +280,11 @@ def print_table(spec, judged, values, runs, area) -> None:
         for k in keys:
             j = by[(rid,) + k]
             m = "" if j["margin"] is None else f" ({fmt(rid, j['margin'])})"
-            cells.append(f" {fmt(rid, j['value']) + m + ' ' + j['verdict'].split(':')[0]:>34s}")
+            at = f" {j['at']}" if j.get("at") in spec.outputs else ""
+            cells.append(f" {fmt(rid, j['value']) + at + m + ' ' + j['verdict'].split(':')[0]:>40s}")
         print(f"{rid:16s} {by[(rid,) + keys[0]]['limit']:14s}" + "".join(cells))
-    print("margins in brackets; positive passes")
+    print("margins in brackets; positive passes. A row stated for 'the output' is judged on every output "
+          f"({', '.join(spec.outputs)}); its figure is the worst output, named beside it")
     for k, r in runs.items():
         print(f"run {k[0]} {k[1]}: {r}")
 

@@ -209,3 +209,17 @@ def dc_level(t, v, t_start, t_stop, vmid):
     [t_start, t_stop]. Returns {'value', 'mean'}."""
     mean = window_integral(t, v, t_start, t_stop) / (t_stop - t_start)
     return dict(value=abs(mean - vmid) / vmid, mean=mean)
+
+
+def worst(values, kind):
+    """The worst of `values` ({name: value}) against a limit of `kind`: the least for a 'min' row,
+    the greatest for a 'max' row. A value that is not a number is worse than any number (it must
+    never pass). Returns (name, value)."""
+    if kind not in ("min", "max") or not values:
+        raise MeasureError(f"worst needs values and a kind 'min' or 'max', got {kind!r} and {values!r}")
+    bad = [k for k, v in values.items() if not np.isfinite(v)]
+    if bad:
+        return bad[0], float(values[bad[0]])
+    pick = min if kind == "min" else max
+    name = pick(values, key=values.get)
+    return name, float(values[name])

@@ -35,6 +35,12 @@ TOP_KEYS = {"block", "source", "interface", "conditions", "corners", "checks", "
 ROW_KEYS = {"id", "brief", "min", "max", "min_corners", "note", "mc_runs"}
 CORNER_KEYS = {"mos_lv", "cap", "dio", "temperature", "vdd"}
 PORT_DIRS = {"input", "output", "supply", "ground"}
+PORT_KEYS = {"name", "dir", "what", "carries"}
+# what an output carries: the sent bits, or their inverse
+CARRIES = {"data": False, "complement": True}
+# the rows the design brief states for "the output": judged on every output, the row's figure the
+# worst over them (least for a 'min' row, greatest for a 'max' row)
+PER_OUTPUT = ("data_rate", "eye_vertical", "eye_horizontal", "dc_level", "dcd")
 
 
 class SpecError(ValueError):
@@ -89,6 +95,7 @@ class Spec:
     raw: dict
     block: str
     ports: tuple[str, ...]
+    outputs: dict          # output port -> True where it carries the complement of the sent bits
     vdd: float
     vddh: float
     temperature: float
@@ -146,13 +153,22 @@ def parse(d) -> Spec:
     vdd = quantity(c.get("vdd"), "conditions vdd", dim="voltage")
     vddh = quantity(c.get("vddh"), "conditions vddh", dim="voltage")
     temp = quantity(c.get("temperature"), "conditions temperature", dim="temperature")
-    ports = []
+    ports, outputs = [], {}
     for p in d["interface"].get("ports") or []:
         if not isinstance(p, dict) or not p.get("name") or p.get("dir") not in PORT_DIRS:
             raise SpecError(f"interface: port {p} needs a name and a dir in {sorted(PORT_DIRS)}")
+        _unknown(p, PORT_KEYS, f"interface port '{p['name']}'")
+        if p["dir"] == "output":
+            if p.get("carries") not in CARRIES:
+                raise SpecError(f"interface: output '{p['name']}' needs 'carries' in {sorted(CARRIES)}")
+            outputs[p["name"]] = CARRIES[p["carries"]]
+        elif "carries" in p:
+            raise SpecError(f"interface: port '{p['name']}' is not an output but names what it carries")
         ports.append(p["name"])
     if len(set(ports)) != len(ports) or not ports:
         raise SpecError(f"interface: ports must be non-empty and unique: {ports}")
+    if not outputs:
+        raise SpecError("interface: no output port: there is nothing to judge")
     rows = {}
     for r in d["rows"] or []:
         row = _row(r, vdd)
@@ -184,7 +200,7 @@ def parse(d) -> Spec:
     except (KeyError, TypeError, ValueError):
         raise SpecError("bench: bits and lead_bits must be integers") from None
     return Spec(
-        raw=d, block=str(d["block"]), ports=tuple(ports), vdd=vdd, vddh=vddh, temperature=temp,
+        raw=d, block=str(d["block"]), ports=tuple(ports), outputs=outputs, vdd=vdd, vddh=vddh, temperature=temp,
         rows=rows, corners=corners, checks=tuple(checks),
         c_mod=quantity(d["load"].get("c_mod"), "load c_mod", dim="capacitance"),
         rate=quantity(b.get("rate"), "bench rate", dim="rate"), bits=bits, lead_bits=lead,

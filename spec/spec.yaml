@@ -8,12 +8,14 @@ block: ls_b
 source: "Design brief: DC-coupled multi-rate level shifter and driver pair on IHP SG13G2, the table for B at typical"
 
 interface:
-  # the block's ports in .subckt order; every netlist, bench and the layout's pins use these names
+  # the block's ports in .subckt order; every netlist, bench and the layout's pins use these names.
+  # Each output names the bits it carries (data: the sent bits, complement: their inverse): every
+  # row that the design brief states for "the output" is judged on each output against its bits.
   ports:
     - {name: vip, dir: input, what: "data in, 0..Vdd"}
     - {name: vim, dir: input, what: "complementary data in, 0..Vdd"}
-    - {name: vop, dir: output, what: "shifted data, Vdd..2Vdd, in phase with vip"}
-    - {name: vom, dir: output, what: "shifted complementary data, Vdd..2Vdd"}
+    - {name: vop, dir: output, carries: data, what: "shifted data, Vdd..2Vdd, in phase with vip"}
+    - {name: vom, dir: output, carries: complement, what: "shifted complementary data, Vdd..2Vdd"}
     - {name: vdd, dir: supply, what: "core supply, 1.2 V"}
     - {name: vddh, dir: supply, what: "top rail 2Vdd; also ties the isolated p-wells' n-tubs"}
     - {name: vss, dir: ground, what: "ground and substrate"}
@@ -69,16 +71,16 @@ rows:
   - id: data_rate
     brief: 10 Gb/s NRZ
     min: 10 Gb/s
-    note: Met when the PRBS run at the bench rate has no bit error and meets both eye rows.
+    note: Met when the PRBS run at the bench rate has no bit error on any output and every output meets both eye rows.
   - id: eye_vertical
     brief: vertical eye at least 80 % of Vdd
     min: 0.8 Vdd
-    note: Inner eye height of vop at the horizontal eye's centre (nss/measure.py, eye()).
+    note: Inner eye height of each output at its horizontal eye's centre (nss/measure.py, eye()); the row's figure is the least over the outputs, and names it.
   - id: eye_horizontal
     brief: horizontal eye at least 0.6 UI (0.5 UI at corners)
     min: 0.6 UI
     min_corners: 0.5 UI
-    note: Eye opening of vop at the mid-level 1.5 Vdd (nss/measure.py, eye()).
+    note: Eye opening of each output at the mid-level 1.5 Vdd (nss/measure.py, eye()); the least over the outputs.
   - id: energy
     brief: energy at most 0.3 pJ/bit for the shifter
     max: 0.3 pJ/bit
@@ -90,7 +92,7 @@ rows:
     brief: duty-cycle distortion over 40 Monte Carlo runs at most 5 % UI
     max: 5 %UI
     mc_runs: 40
-    note: Worst |mean width of a one - mean width of a zero| of vop over the mismatch runs.
+    note: Worst |mean width of a one - mean width of a zero| of each output over the mismatch runs.
   - id: area
     brief: area at most 5000 um2
     max: 5000 um2
@@ -101,4 +103,4 @@ rows:
   - id: dc_level
     brief: output mean on random data within 5 % of 3Vdd/2
     max: 5 %
-    note: "|mean(vop) - 1.5 Vdd| / (1.5 Vdd) over the 127 pattern bits."
+    note: "|mean(v) - 1.5 Vdd| / (1.5 Vdd) of each output over the 127 pattern bits; the greatest over the outputs."

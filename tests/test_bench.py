@@ -52,10 +52,21 @@ def test_details_match_ngspice(run):
     res, _ = run
     d = res["detail"]
     assert d["bit_errors"] == d["independent_bit_errors"]
-    assert d["latency"] == pytest.approx(d["independent_latency"], abs=0.5e-12)
-    # the samples that ngspice measured sit at the centre of ngspice's own crossings' open interval
-    assert d["eye_centre"] == pytest.approx(d["independent_eye_centre"], abs=0.5e-12)
-    assert d["vop_mean"] == pytest.approx(d["independent_vop_mean"], abs=1e-3)
+    assert set(d["outputs"]) == set(d["independent_outputs"]) == set(specmod.load().outputs)
+    for o, mine in d["outputs"].items():
+        theirs = d["independent_outputs"][o]
+        assert mine["errors"] == theirs["errors"], o
+        assert mine["latency"] == pytest.approx(theirs["latency"], abs=0.5e-12), o
+        # the samples that ngspice measured sit at the centre of ngspice's own crossings' open interval
+        assert mine["eye_centre"] == pytest.approx(theirs["centre"], abs=0.5e-12), o
+        assert mine["mean"] == pytest.approx(theirs["mean"], abs=1e-3), o
+        assert mine["height"] == pytest.approx(theirs["height"], abs=2e-3), o
+        assert mine["width"] == pytest.approx(theirs["width"], abs=5e-3), o
+    # the row's figure is the worst output on both sides
+    for rid, key, pick in (("eye_vertical", "height", min), ("eye_horizontal", "width", min),
+                           ("dc_level", "dc_level", max)):
+        assert res["figures"][rid] == pick(x[key] for x in d["outputs"].values()), rid
+        assert d["outputs"][d["worst"][rid]][key] == res["figures"][rid], rid
     for s, i in d["static_per_state"].items():
         assert i == pytest.approx(d["independent_static_per_state"][s], rel=1e-3)
         lv = d["static_levels"][s]
@@ -87,19 +98,23 @@ def test_bench_judges_the_whole_pattern(run):
     s = specmod.load()
     d = res["detail"]
     assert d["bits_judged"] == s.bits == 127
-    assert 0 < d["latency"] < 2 / s.rate
+    assert all(0 < x["latency"] < 2 / s.rate for x in d["outputs"].values())
     assert d["static_levels"]["vip_high"]["vop"] > 1.5 * s.vdd > d["static_levels"]["vip_high"]["vom"]
     assert d["energy_per_pin"]["vdd"] > 0           # the sources deliver the block's energy
 
 
-def test_eye_of_the_complementary_output_fails(run):
-    """vom carries the inverse of the sent bits: the same eye code must count errors there."""
+def test_each_output_is_judged_against_the_bits_it_carries(run):
+    """vom carries the inverse of the sent bits: against the sent bits the same eye code counts
+    errors there; against its own bits it opens, and gives the report's figure for vom."""
     res, _ = run
     raw = ngspice.Raw(ngspice.SIM / f"bench/{res['run']['netlist']}/typical/prbs/out.raw")
     r, s = res["run"], specmod.load()
-    seq = bench.Plan(s, "typical", netlist.render("spice"), []).seq
-    e = measure.eye(raw.t, raw["v(vom)"], seq, r["ui"], r["t0"], r["vth"], r["lead_bits"], r["bits"])
+    c = bench.Conditions(s, "typical")
+    e = measure.eye(raw.t, raw["v(vom)"], c.seq, r["ui"], r["t0"], r["vth"], r["lead_bits"], r["bits"])
     assert e["closed"] and e["errors"] > 0 and e["width"] == 0.0
+    assert c.bits("vom") == [1 - b for b in c.seq] and c.bits("vop") == c.seq
+    e = measure.eye(raw.t, raw["v(vom)"], c.bits("vom"), r["ui"], r["t0"], r["vth"], r["lead_bits"], r["bits"])
+    assert not e["closed"] and e["height"] == res["detail"]["outputs"]["vom"]["height"]
 
 
 def swapped_outputs() -> str:

@@ -23,6 +23,7 @@ from nss.check import CheckError
 from conftest import drop as _del, put as _put
 
 SPEC = specmod.load()
+COND = bench.Conditions(SPEC, "typical")
 CASES = Path(__file__).parent / "cases" / "check"
 KEYS = [("schematic", "typical"), ("extracted", "typical")]
 NO_UNMET = dict(rows={}, not_built=[])
@@ -283,7 +284,7 @@ def swapped_figures():
         # the energy with the current's sense swapped
         out.append(("energy", f["energy"], -f["energy"]))
         # the DC level measured against the mean instead of the mid-level (sense of the ratio)
-        mean = d["vop_mean"]
+        mean = d["outputs"][d["worst"]["dc_level"]]["mean"]
         out.append(("dc_level", f["dc_level"], abs(mean - r["run"]["vth"]) / mean))
     # the vertical eye as the highest one minus the lowest zero, on a synthetic eye with 20 mV
     # of pattern-dependent level
@@ -356,8 +357,11 @@ class FakeSpice:
     currents), prbs (a raw file of synthetic waveforms and ngspice-style `meas` results computed
     from them) and post (the sample values, mean and charges)."""
 
-    def __init__(self, plan, root, states, lat=60e-12, dt=2e-12):
+    def __init__(self, plan, root, states, lat=60e-12, dt=2e-12, squeeze=None):
+        """`squeeze` {output: x} moves that output's levels x inwards from each rail (its eye
+        height 1 Vdd - 2x, its mean unchanged to first order)."""
         self.plan, self.root, self.states = plan, Path(root), states
+        sq = squeeze or {}
         p = plan
         t = np.arange(0.0, p.stop + dt / 2, dt)
         seq, inv = p.seq, [1 - b for b in p.seq]
@@ -367,8 +371,8 @@ class FakeSpice:
              "v(dinb)": nrz(t, inv, 0, vdd, lat=0.0, tr=p.edge, **a),
              "v(vip)": nrz(t, seq, 0, vdd, lat=25e-12, tr=20e-12, **a),
              "v(vim)": nrz(t, inv, 0, vdd, lat=25e-12, tr=20e-12, **a),
-             "v(vop)": nrz(t, seq, vdd, vddh, lat=lat, tr=20e-12, **a),
-             "v(vom)": nrz(t, inv, vdd, vddh, lat=lat, tr=20e-12, **a),
+             "v(vop)": nrz(t, seq, vdd + sq.get("vop", 0), vddh - sq.get("vop", 0), lat=lat, tr=20e-12, **a),
+             "v(vom)": nrz(t, inv, vdd + sq.get("vom", 0), vddh - sq.get("vom", 0), lat=lat, tr=20e-12, **a),
              "v(vdd)": np.full_like(t, vdd), "v(vddh)": np.full_like(t, vddh),
              "v(outp)": nrz(t, seq, 0, vddh, lat=lat + 30e-12, tr=20e-12, **a),
              "v(outm)": nrz(t, inv, 0, vddh, lat=lat + 30e-12, tr=20e-12, **a),
@@ -409,14 +413,15 @@ class FakeSpice:
         raise AssertionError(f"unexpected run {label}")
 
     def prbs_log(self, deck):
-        p, t, vop = self.plan, self.t, self.w["v(vop)"]
+        p, t = self.plan, self.t
         out = []
         for ln in bench.prbs_meas(p):
-            m = re.match(r"meas tran (c(rise|fall)(\d+)) when v\(vop\)=\S+ \w+=\d+ td=(\S+)", ln)
+            m = re.match(r"meas tran (c(\w+?)(rise|fall)(\d+)) when v\((\w+)\)=\S+ \w+=\d+ td=(\S+)", ln)
             if m:
-                tc, d = measure.crossings(t, vop, p.vth)
-                sel = tc[(tc >= float(m.group(4))) & (d == (1 if m.group(2) == "rise" else -1))]
-                k = int(m.group(3))
+                assert m.group(2) == m.group(5)
+                tc, d = measure.crossings(t, self.w[f"v({m.group(5)})"], p.vth)
+                sel = tc[(tc >= float(m.group(6))) & (d == (1 if m.group(3) == "rise" else -1))]
+                k = int(m.group(4))
                 out.append(fmt_meas(m.group(1), sel[k - 1]) if k <= len(sel) else f"{ln} failed!")
         for j, (a, b) in enumerate(p.pairs()):
             diff = self.wave(a) - self.wave(b)
@@ -424,12 +429,14 @@ class FakeSpice:
         return "\n".join(out) + "\n"
 
     def post_log(self, deck):
-        t, vop = self.t, self.w["v(vop)"]
+        t = self.t
         out = []
-        for name, at in re.findall(r"meas tran (s\d+) find v\(vop\) at=(\S+)", deck):
-            out.append(fmt_meas(name, float(np.interp(float(at), t, vop))))
-        a, b = map(float, re.search(r"vopavg avg v\(vop\) from=(\S+) to=(\S+)", deck).groups())
-        out.append(fmt_meas("vopavg", measure.window_integral(t, vop, a, b) / (b - a)))
+        for name, o, at in re.findall(r"meas tran (s\w+) find v\((\w+)\) at=(\S+)", deck):
+            out.append(fmt_meas(name, float(np.interp(float(at), t, self.w[f"v({o})"]))))
+        for name, o, a, b in re.findall(r"meas tran (avg\w+) avg v\((\w+)\) from=(\S+) to=(\S+)", deck):
+            a, b = float(a), float(b)
+            out.append(fmt_meas(name, measure.window_integral(t, self.w[f"v({o})"], a, b) / (b - a)))
+        a, b = map(float, re.search(r"qvdd integ i\(vdd\) from=(\S+) to=(\S+)", deck).groups())
         out.append(fmt_meas("qvdd", measure.window_integral(t, self.w["i(vdd)"], a, b)))
         out.append(fmt_meas("qvddh", measure.window_integral(t, self.w["i(vddh)"], a, b)))
         return "\n".join(out) + "\n"
@@ -673,7 +680,9 @@ def test_a_check_that_cannot_run_leaves_no_older_verdict_behind(inputs, capsys):
 
 def test_remeasure_gives_the_reports_figures(synthetic):
     for name, (rep, raw, res) in synthetic[0].items():
-        again = check.remeasure(raw, res)
+        again, where, per = check.remeasure(raw, res, COND)
+        assert where == {k: v for k, v in res["detail"]["worst"].items()}, name
+        assert set(per) == set(SPEC.outputs)
         for k, v in again.items():
             assert v == pytest.approx(res["figures"][k], rel=1e-12, abs=1e-18), (name, k)
 
@@ -681,15 +690,15 @@ def test_remeasure_gives_the_reports_figures(synthetic):
 def test_remeasure_fails_on_a_missing_or_garbled_raw_file(synthetic, tmp_path):
     rep, raw, res = synthetic[0]["schematic"]
     with pytest.raises(CheckError, match="not found"):
-        check.remeasure(tmp_path / "none.raw", res)
+        check.remeasure(tmp_path / "none.raw", res, COND)
     cut = tmp_path / "cut.raw"
     cut.write_bytes(raw.read_bytes()[:-8 * 17 * 3 - 5])
     with pytest.raises(CheckError, match="garbled"):
-        check.remeasure(cut, res)
+        check.remeasure(cut, res, COND)
     head = tmp_path / "head.raw"
     head.write_bytes(raw.read_bytes()[:4000])
     with pytest.raises(CheckError, match="garbled"):
-        check.remeasure(head, res)
+        check.remeasure(head, res, COND)
 
 
 def test_remeasure_fails_on_a_raw_file_without_the_output(synthetic, tmp_path):
@@ -699,7 +708,7 @@ def test_remeasure_fails_on_a_raw_file_without_the_output(synthetic, tmp_path):
     p = tmp_path / "novop.raw"
     write_raw(p, names, [r[n] for n in names])
     with pytest.raises(CheckError, match="v\\(vop\\)"):
-        check.remeasure(p, res)
+        check.remeasure(p, res, COND)
 
 
 # ---- overstress: the worst over devices and pairs, against the 1.32 V row
@@ -796,11 +805,11 @@ def test_the_independent_eye_height_in_either_order(order):
     """test_measure holds the lowest one early and the highest zero late; here also the reverse,
     and the rise and fall delays swapped, so neither min/max nor first/last can pass by order."""
     p = plan()
-    rises, falls = p.edges(1), p.edges(-1)
+    rises, falls = p.edges(1, "vop"), p.edges(-1, "vop")
     dr, df = (90e-12, 84e-12) if order == "low one first" else (84e-12, 90e-12)
-    vals = {f"crise{k}": te + dr for k, te in enumerate(rises, 1)}
-    vals |= {f"cfall{k}": te + df for k, te in enumerate(falls, 1)}
-    vals[f"crise{len(rises) + 1}"] = vals[f"cfall{len(falls) + 1}"] = None
+    vals = {f"cvoprise{k}": te + dr for k, te in enumerate(rises, 1)}
+    vals |= {f"cvopfall{k}": te + df for k, te in enumerate(falls, 1)}
+    vals[f"cvoprise{len(rises) + 1}"] = vals[f"cvopfall{len(falls) + 1}"] = None
     sent = p.seq[p.first:p.first + p.count]
     samples = [2.3 if s else 1.2 for s in sent]
     ones = [i for i, s in enumerate(sent) if s]
@@ -809,10 +818,74 @@ def test_the_independent_eye_height_in_either_order(order):
     samples[lo_one], samples[hi_zero] = 2.1, 1.3
     samples[ones[len(ones) // 2]] = 2.39                 # a higher one and a lower zero do not count
     samples[zeros[len(zeros) // 2]] = 1.15
-    e = bench._independent_eye(p, vals, samples, sent)
+    e = bench._independent_eye(p, vals, samples, sent, "vop")
     assert e["errors"] == 0
     assert e["height"] == pytest.approx(2.1 - 1.3)
     assert e["width"] == pytest.approx(1 - 6e-12 / p.ui)
+
+
+# ---- every output: one output just past a limit decides the row, the other passing
+
+GOOD_OUTPUT = dict(height=1.1, width=0.9, errors=0, dc_level=0.02)
+# term -> (row, value just past its limit, value just inside it, the rows that then fail)
+TERMS = {"height": ("eye_vertical", 0.96 - 1e-6, 0.96 + 1e-6, {"eye_vertical", "data_rate"}),
+         "width": ("eye_horizontal", 0.6 - 1e-6, 0.6 + 1e-6, {"eye_horizontal", "data_rate"}),
+         "errors": ("data_rate", 1, 0, {"data_rate"}),
+         "dc_level": ("dc_level", 0.05 + 1e-6, 0.05 - 1e-6, {"dc_level"})}
+
+
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+@pytest.mark.parametrize("side", ["past", "inside"])
+@pytest.mark.parametrize("term", list(TERMS))
+@pytest.mark.parametrize("out", list(SPEC.outputs))
+def test_one_output_just_past_a_limit_decides_the_row(out, term, side, order):
+    """Each term of the per-output rows on each output, just past and just inside its limit, with
+    the other output well inside, in both orders of the outputs: the row's figure is the failing
+    output's and names it; just inside, nothing fails."""
+    row, past, inside_, failing = TERMS[term]
+    per = {o: dict(GOOD_OUTPUT) for o in SPEC.outputs}
+    per[out][term] = past if side == "past" else inside_
+    if order == "reversed":
+        per = dict(reversed(list(per.items())))
+    figs, where = bench.row_figures(COND, per)
+    vals = {k: all_pass() | figs for k in KEYS}
+    _, fails = check.judge(SPEC, vals, NO_UNMET, {k: where for k in KEYS})
+    if side == "inside":
+        assert fails == [], fails
+        return
+    assert {f.split(" (")[0] for f in fails} == failing, fails
+    assert all(f" at {out}," in f for f in fails), fails
+    if term != "errors":
+        assert figs[row] == past and where[row] == out
+
+
+@pytest.mark.parametrize("out", list(SPEC.outputs))
+@pytest.mark.parametrize("height,fails", [(0.9599, True), (0.9601, False)], ids=["past", "inside"])
+def test_one_output_alone_decides_the_check(synthetic, tmp_path, monkeypatch, capsys, out, height, fails):
+    """The whole path (bench, report, re-measure, check) on a synthetic run whose one output has
+    an eye just past (or inside) 0.8 Vdd while the other output is wide open."""
+    monkeypatch.setattr(check, "OUT", tmp_path / "check")
+    text = netlist.render("spice")
+    devs = netlist.devices(text)
+    plan = bench.Plan(SPEC, "typical", text, devs)
+    monkeypatch.setattr(bench, "plot_eye", lambda *a, **k: None)
+    monkeypatch.setattr(ngspice, "run", FakeSpice(plan, tmp_path / "sim", STATES["schematic"],
+                                                  squeeze={out: (SPEC.vdd - height) / 2}))
+    res = bench.run_bench(text, devs, "typical", "schematic", tmp_path / "bench")
+    other = next(o for o in SPEC.outputs if o != out)
+    assert res["detail"]["outputs"][out]["height"] == pytest.approx(height, abs=1e-9)
+    assert res["detail"]["outputs"][other]["height"] == pytest.approx(SPEC.vdd, abs=1e-9)
+    rep_x, raw_x, _ = synthetic[0]["extracted"]
+    rc = check.run({"schematic": str(tmp_path / "bench" / "results.json"), "extracted": str(rep_x)},
+                   {"schematic": str(tmp_path / "sim" / "bench" / "schematic" / "typical" / "prbs" / "out.raw"),
+                    "extracted": str(raw_x)}, synthetic[1], synthetic_unmet(tmp_path / "unmet.yaml"))
+    text_out = capsys.readouterr().out
+    if fails:
+        assert rc == 1
+        assert f"FAIL: eye_vertical (schematic, typical): FAIL, value {check.fmt('eye_vertical', height)} at {out}," \
+            in text_out, text_out
+    else:
+        assert rc == 0, text_out
 
 
 def test_nan_never_passes_a_row():

@@ -289,27 +289,48 @@ def test_independent_overstress_takes_the_greatest_magnitude(flip):
     assert r["value"] == pytest.approx(1.25) and r["pair"] == "-".join(p.pairs()[a])
 
 
-def test_independent_eye_pairs_edges_and_counts_errors():
+@pytest.mark.parametrize("out", ["vop", "vom"])
+def test_independent_eye_pairs_edges_and_counts_errors(out):
+    """Each output's crossings are paired with the edges of the bits it carries (vom: the
+    complement, so its rises follow the data's falls)."""
     p = plan()
-    rises, falls = p.edges(1), p.edges(-1)
-    vals = {f"crise{k}": te + 90e-12 for k, te in enumerate(rises, 1)}
-    vals |= {f"cfall{k}": te + 84e-12 for k, te in enumerate(falls, 1)}
-    vals[f"crise{len(rises) + 1}"] = vals[f"cfall{len(falls) + 1}"] = None
-    sent = p.seq[p.first:p.first + p.count]
+    rises, falls = p.edges(1, out), p.edges(-1, out)
+    assert (rises, falls) == ((p.edges(1), p.edges(-1)) if out == "vop" else (p.edges(-1), p.edges(1)))
+    vals = {f"c{out}rise{k}": te + 90e-12 for k, te in enumerate(rises, 1)}
+    vals |= {f"c{out}fall{k}": te + 84e-12 for k, te in enumerate(falls, 1)}
+    vals[f"c{out}rise{len(rises) + 1}"] = vals[f"c{out}fall{len(falls) + 1}"] = None
+    sent = p.bits(out)[p.first:p.first + p.count]
     samples = [2.3 if s else 1.2 for s in sent]
     one = sent.index(1)
     samples[one] = 2.1                                # the lowest one
     zero = len(sent) - 1 - sent[::-1].index(0)
     samples[zero] = 1.3                               # the highest zero
-    e = bench._independent_eye(p, vals, samples, sent)
+    e = bench._independent_eye(p, vals, samples, sent, out)
     assert e["errors"] == 0 and e["width"] == pytest.approx(1 - 6e-12 / p.ui)
     assert e["height"] == pytest.approx(2.1 - 1.3)
-    vals[f"crise{len(rises) + 1}"] = 1e-8             # one crossing too many
-    e = bench._independent_eye(p, vals, samples, sent)
+    vals[f"c{out}rise{len(rises) + 1}"] = 1e-8             # one crossing too many
+    e = bench._independent_eye(p, vals, samples, sent, out)
     assert e["errors"] == 1 and e["width"] == 0.0
-    vals[f"crise{len(rises) + 1}"] = None
-    vals["cfall3"] = None                             # one crossing missing
-    assert bench._independent_eye(p, vals, samples, sent)["errors"] == 1
+    vals[f"c{out}rise{len(rises) + 1}"] = None
+    vals[f"c{out}fall3"] = None                             # one crossing missing
+    assert bench._independent_eye(p, vals, samples, sent, out)["errors"] == 1
+
+
+@pytest.mark.parametrize("kind,want", [("min", ("vom", 0.95)), ("max", ("vop", 1.05))])
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_worst_takes_the_least_or_greatest_output_in_either_order(kind, want, order):
+    vals = {"vop": 1.05, "vom": 0.95}
+    if order == "reversed":
+        vals = dict(reversed(list(vals.items())))
+    assert measure.worst(vals, kind) == want
+
+
+def test_worst_never_lets_nan_pass_and_refuses_bad_input():
+    assert measure.worst({"vop": 1.0, "vom": float("nan")}, "min")[0] == "vom"
+    assert measure.worst({"vom": float("nan"), "vop": 1.0}, "max")[0] == "vom"
+    for bad in (({}, "min"), ({"vop": 1.0}, "least")):
+        with pytest.raises(measure.MeasureError):
+            measure.worst(*bad)
 
 
 # ---- raw reader and runner (a small RC deck, no kit models)
