@@ -52,6 +52,15 @@ class BenchError(RuntimeError):
     """The bench could not give a complete result; the message says why."""
 
 
+def rel(p: Path | str) -> str:
+    """A path as a report names it: relative to the repository when inside it, else absolute."""
+    p = Path(p).resolve()
+    try:
+        return str(p.relative_to(ROOT))
+    except ValueError:
+        return str(p)
+
+
 def _g(x) -> str:
     return f"{x:.6g}"
 
@@ -149,9 +158,16 @@ def _env() -> jinja2.Environment:
                               lstrip_blocks=True, undefined=jinja2.StrictUndefined)
 
 
+# the deck's first line becomes the raw file's 'Title:': it carries the commit of the run, so that
+# the spec check binds a report to the commit its raw files were made at
+TITLE_COMMIT = re.compile(r"\(commit ([^()]+)\)\s*$")
+# the lines around the DUT inside every deck: the spec check reads the DUT that ran from there
+DUT_BEGIN, DUT_END = "* ---- the block under test, inline ----", "* ---- end of the block under test ----"
+
+
 def _common(plan: Plan, title: str) -> dict:
     c = plan.c
-    return dict(title=title, corner=dict(name=c["name"], mos_lv=c["mos_lv"], cap=c["cap"], dio=c["dio"],
+    return dict(title=f"{title} (commit {commit()})", dut_begin=DUT_BEGIN, dut_end=DUT_END, corner=dict(name=c["name"], mos_lv=c["mos_lv"], cap=c["cap"], dio=c["dio"],
                                          temp=_g(c["temp"])),
                 v={k: _g(x) for k, x in plan.v.items()}, dut=plan.dut_text.strip(), block=plan.spec.block,
                 dut_nets=[plan.top[p] for p in plan.spec.ports], seed=SEED, saved=plan.saved(),
@@ -281,25 +297,50 @@ def energy(cond: Conditions, raw: ngspice.Raw, window: tuple[float, float]) -> d
     return measure.energy_per_bit(raw.t, pins, window[0], cond.count, cond.ui)
 
 
+STATES = {"vip_high": True, "vip_low": False}
+
+
+def op_rails(plan: Conditions, raw: ngspice.Raw, vip_high: bool) -> dict:
+    """The rail currents delivered into the block at one operating point ({rail: A}), after
+    checking that the latch holds the state its input asks for."""
+    vop, vom = float(raw["v(vop)"][0]), float(raw["v(vom)"][0])
+    measure.latch_state(vop, vom, vip_high, plan.vth)
+    # ngspice's source current flows into its + terminal: the current delivered is -i
+    return {"vdd": -float(raw["i(vdd)"][0]), "vddh": -float(raw["i(vddh)"][0])}
+
+
 def _statics(plan: Plan, label: str):
     """Both operating points: Python values from the raw files, independent ones from `print`."""
-    states = {"vip_high": True, "vip_low": False}
     with ThreadPoolExecutor(max_workers=2) as ex:
-        runs = dict(zip(states, ex.map(lambda s: ngspice.run(static_deck(plan, states[s]), f"{label}/op_{s}"),
-                                       states)))
+        runs = dict(zip(STATES, ex.map(lambda s: ngspice.run(static_deck(plan, STATES[s]), f"{label}/op_{s}"),
+                                       STATES)))
     py, ind, rails, levels = {}, {}, {}, {}
     for s, r in runs.items():
         raw = r.raw
-        vop, vom = float(raw["v(vop)"][0]), float(raw["v(vom)"][0])
-        measure.latch_state(vop, vom, states[s], plan.vth)
-        # ngspice's source current flows into its + terminal: the current delivered is -i
-        py[s] = {"vdd": -float(raw["i(vdd)"][0]), "vddh": -float(raw["i(vddh)"][0])}
+        py[s] = op_rails(plan, raw, STATES[s])
         p = parse_meas(r.log, ["i(vdd)", "i(vddh)", "v(vop)", "v(vom)"])
         p = dict(zip(p, _need(p, list(p), "the operating point")))
         ind[s] = abs(p["i(vdd)"]) + abs(p["i(vddh)"])
         rails[s] = {"vdd": -p["i(vdd)"], "vddh": -p["i(vddh)"]}
-        levels[s] = dict(vop=vop, vom=vom, rails=py[s], independent_rails=rails[s])
+        levels[s] = dict(vop=float(raw["v(vop)"][0]), vom=float(raw["v(vom)"][0]), rails=py[s],
+                         independent_rails=rails[s])
     return measure.static_current(py), ind, levels
+
+
+def overstress(plan: Plan, raw: ngspice.Raw) -> dict:
+    """measure.overstress of every held device of the DUT over the whole PRBS run."""
+    spec = plan.spec
+    waves = {n: (np.zeros_like(raw.t) if plan.vec(n) is None else raw[plan.vec(n)]) for n in plan.nets}
+    return measure.overstress(waves, plan.devices, tuple(spec.raw["overstress"]["pairs"]),
+                              spec.raw["overstress"]["model"] + "_")
+
+
+def dut_of_deck(deck: str) -> str:
+    """The DUT's netlist as a deck holds it (between DUT_BEGIN and DUT_END)."""
+    a, b = deck.find(DUT_BEGIN), deck.find(DUT_END)
+    if a < 0 or b < a:
+        raise BenchError("the deck does not hold the block under test between its marker lines")
+    return deck[a + len(DUT_BEGIN):b].strip() + "\n"
 
 
 def _independent_eye(plan: Plan, vals: dict, samples: list[float], sent: list[int], out: str) -> dict:
@@ -392,9 +433,7 @@ def run_bench(dut_text: str, devices: list[dict], corner: str = "typical", label
     figs, where = row_figures(plan, per)
     win = tuple(per[plan.outputs[0]]["window"])          # the energy window: the data output's
     en = energy(plan, raw, win)
-    waves = {n: (np.zeros_like(t) if plan.vec(n) is None else raw[plan.vec(n)]) for n in plan.nets}
-    os_ = measure.overstress(waves, devices, tuple(spec.raw["overstress"]["pairs"]),
-                             spec.raw["overstress"]["model"] + "_")
+    os_ = overstress(plan, raw)
     # the block's input has the predriver's own distortion: for information beside the outputs'
     ei = measure.eye(t, raw["v(vip)"], plan.seq, plan.ui, plan.t0, plan.v["vdd"] / 2, plan.first,
                      plan.count)
@@ -419,7 +458,7 @@ def run_bench(dut_text: str, devices: list[dict], corner: str = "typical", label
             dcd_vip=dcd_vip, latency_vip=ei["latency"], energy_per_pin=en["pins"], window=list(win),
             static_per_state=static["per_state"], static_state=static["state"],
             static_levels=levels, independent_static_per_state=static_ind, **ind_detail),
-        run=dict(command="ngspice -b deck.cir", commit=commit(), folders=[f"build/sim/{sim}/{x}" for x in
+        run=dict(command="ngspice -b deck.cir", commit=commit(), folders=[rel(ngspice.SIM / sim / x) for x in
                                                          ("op_vip_high", "op_vip_low", "prbs", "post")],
                  netlist=label, corner=corner, seed=SEED, max_step=spec.max_step, stop=plan.stop,
                  ui=plan.ui, t0=plan.t0, vth=plan.vth, bits=spec.bits, lead_bits=spec.lead_bits,

@@ -25,9 +25,12 @@ from __future__ import annotations
 import argparse
 import json
 import math
+import re
 import sys
 from pathlib import Path
 
+
+import numpy as np
 
 from nss import bench, measure, ngspice
 from nss.gitinfo import commit
@@ -44,7 +47,8 @@ AGREE = {"data_rate": (0.0, 0.0), "eye_vertical": (2e-3, 0.0), "eye_horizontal":
          "energy": (0.0, 5e-3), "static_current": (0.0, 5e-3), "overstress": (2e-3, 0.0),
          "dc_level": (5e-4, 0.0)}
 # the floor under which a re-measured figure counts as the report's own (same code, same data)
-SAME = {"data_rate": 0.0, "eye_vertical": 1e-9, "eye_horizontal": 1e-9, "energy": 1e-24, "dc_level": 1e-9}
+SAME = {"data_rate": 0.0, "eye_vertical": 1e-9, "eye_horizontal": 1e-9, "energy": 1e-24, "dc_level": 1e-9,
+        "overstress": 1e-9, "static_current": 1e-15}
 UNITS = {"data_rate": (1e9, "Gb/s"), "eye_vertical": (1e-3, "mV"), "eye_horizontal": (1, "UI"),
          "energy": (1e-15, "fJ/bit"), "static_current": (1e-6, "uA"), "overstress": (1, "V"),
          "dc_level": (1e-2, "%"), "area": (1e-12, "um2"), "dcd": (1e-2, "%UI")}
@@ -108,6 +112,8 @@ def load_report(path: Path, netlist: str, corner: str) -> dict:
             float(run[k])
         if not isinstance(run["commit"], str) or not run["commit"]:
             raise CheckError(f"{path}: the report does not name the commit of its run")
+        if not isinstance(run["folders"], list) or not all(isinstance(f, str) for f in run["folders"]):
+            raise CheckError(f"{path}: garbled report: run folders {run['folders']!r}")
         win = [float(x) for x in r["detail"]["window"]]
     except (KeyError, TypeError, ValueError) as e:
         raise CheckError(f"{path}: garbled report: missing or bad {e}") from None
@@ -119,21 +125,109 @@ def load_report(path: Path, netlist: str, corner: str) -> dict:
     return r
 
 
-def remeasure(raw_path: Path, rep: dict, cond) -> tuple[dict, dict, dict]:
-    """Each output's eye and DC level, the rows they make (worst output) and the energy, from the
-    raw file under the specification's conditions `cond` (bench.Conditions), with the bench's own
-    code. Returns (figures, {row: output}, {output: measures})."""
+RUN_PARTS = ("op_vip_high", "op_vip_low", "prbs", "post")
+# the raw file's supplies and the source's edges against the specification's conditions
+SUPPLY_TOL = 1e-6          # V: the rails are ideal DC sources
+EDGE_TOL = 0.1e-12         # s: the ideal source crosses its mid-level at t0 + k UI
+
+
+def run_folders(raw_path: Path) -> dict:
+    """The folders of the run whose PRBS raw file is `raw_path` (<run>/prbs/out.raw): the
+    operating points, the transient and the post pass are its siblings."""
+    run = Path(raw_path).resolve().parent.parent
+    return {x: run / x for x in RUN_PARTS}
+
+
+def _raw(path: Path) -> ngspice.Raw:
     try:
-        raw = ngspice.Raw(raw_path)
+        return ngspice.Raw(path)
     except ngspice.SimError as e:
         raise CheckError(str(e)) from None
+
+
+def _commit_of(raw: ngspice.Raw, path: Path) -> str:
+    m = bench.TITLE_COMMIT.search(raw.title)
+    if not m:
+        raise CheckError(f"{path}: its title names no commit ({raw.title!r}): not a run of this bench")
+    return m.group(1).strip()
+
+
+def remeasure(raw_path: Path, rep: dict, cond) -> tuple[dict, dict, dict, dict]:
+    """Every judged figure of the bench re-made from the run's raw files under the specification's
+    conditions `cond` (bench.Conditions), with the bench's own code: each output's eye and DC
+    level and the rows they make (worst output), the energy and the overstress from the PRBS raw
+    file (the devices from the DUT that its deck ran), the static current from the two operating
+    points. Returns (figures, {row: output}, {output: measures}, the run: its folders, the commit
+    of each raw file, its deck)."""
+    raw_path = Path(raw_path)
+    raw = _raw(raw_path)
+    folders = run_folders(raw_path)
+    deck_path = raw_path.parent / "deck.cir"
+    if not deck_path.is_file():
+        raise CheckError(f"{deck_path}: the deck of the PRBS run is missing: the devices it held are unknown")
+    deck = deck_path.read_text()
     try:
-        per = bench.output_measures(cond, raw)
-        figs, where = bench.row_figures(cond, per)
-        figs["energy"] = bench.energy(cond, raw, tuple(per[cond.outputs[0]]["window"]))["per_bit"]
-    except (ngspice.SimError, measure.MeasureError) as err:
+        dut = bench.dut_of_deck(deck)
+        plan = bench.Plan(cond.spec, cond.corner, dut, bench.dut_devices(dut))
+        per = bench.output_measures(plan, raw)
+        figs, where = bench.row_figures(plan, per)
+        figs["energy"] = bench.energy(plan, raw, tuple(per[plan.outputs[0]]["window"]))["per_bit"]
+        figs["overstress"] = bench.overstress(plan, raw)["worst"]["value"]
+        commits = {bench.rel(raw_path): _commit_of(raw, raw_path)}
+        rails = {}
+        for state, high in bench.STATES.items():
+            op_path = folders[f"op_{state}"] / "out.raw"
+            op = _raw(op_path)
+            commits[bench.rel(op_path)] = _commit_of(op, op_path)
+            rails[state] = bench.op_rails(plan, op, high)
+        figs["static_current"] = measure.static_current(rails)["value"]
+    except (ngspice.SimError, measure.MeasureError, bench.BenchError) as err:
         raise CheckError(f"{raw_path}: {err}") from None
-    return figs, where, per
+    return figs, where, per, dict(folders=folders, commits=commits, deck=deck, raw=raw)
+
+
+def condition_problems(netlist: str, rep: dict, cond, run: dict) -> list[str]:
+    """The report bound to its run and to the specification: its stated conditions are the
+    specification's, the raw file's rails and input edges are those conditions, the deck ran the
+    specification's corner, its folders are the ones read and its commit is the raw files'."""
+    out, r = [], rep["run"]
+    want = dict(ui=cond.ui, t0=cond.t0, vth=cond.vth, bits=cond.count, lead_bits=cond.first, tail_bits=cond.tail)
+    for k, v in want.items():
+        if abs(float(r[k]) - v) > 1e-9 * abs(v):
+            out.append(f"{netlist}: the report's run.{k} = {float(r[k]):.6g} is not the specification's {v:.6g} "
+                       f"(the conditions come from the specification)")
+    raw = run["raw"]
+    for rail in ("vdd", "vddh"):
+        dev = float(np.max(np.abs(raw[f"v({rail})"] - cond.v[rail])))
+        if dev > SUPPLY_TOL:
+            out.append(f"{netlist}: v({rail}) in the raw file departs {dev:.4g} V from the specification's "
+                       f"{cond.v[rail]:.4g} V")
+    try:
+        e = measure.eye(raw.t, raw["v(din)"], cond.seq, cond.ui, cond.t0, cond.v["vdrv"] / 2, cond.first, cond.count)
+    except (ngspice.SimError, measure.MeasureError) as err:
+        raise CheckError(f"{netlist}: the raw file's input source: {err}") from None
+    if e["errors"] or not abs(e["latency"]) <= EDGE_TOL:
+        out.append(f"{netlist}: the raw file's input v(din) is not the specification's pattern at its rate "
+                   f"({e['errors']} bit error(s), edges {e['latency'] * 1e12:.3g} ps off)")
+    c = cond.c
+    for what, pat, v in (("cornerMOSlv section", r"(?m)^\.lib\s+cornerMOSlv\.lib\s+(\S+)", c["mos_lv"]),
+                         ("cornerCAP section", r"(?m)^\.lib\s+cornerCAP\.lib\s+(\S+)", c["cap"]),
+                         ("cornerDIO section", r"(?m)^\.lib\s+cornerDIO\.lib\s+(\S+)", c["dio"]),
+                         ("temperature", r"(?m)^\.temp\s+(\S+)", bench._g(c["temp"]))):
+        got = re.findall(pat, run["deck"])
+        if got != [str(v)]:
+            out.append(f"{netlist}: the deck's {what} is {got or 'missing'}, the specification's corner "
+                       f"'{cond.corner}' says {v}")
+    named = sorted(str((Path(f) if Path(f).is_absolute() else ROOT / f).resolve()) for f in r["folders"])
+    read = sorted(str(f) for f in run["folders"].values())
+    if named != read:
+        out.append(f"{netlist}: the report names the run folders {r.get('folders')}, the check read "
+                   f"{[bench.rel(f) for f in run['folders'].values()]}")
+    for path, c_raw in run["commits"].items():
+        if str(r["commit"]).lower() != c_raw.lower():
+            out.append(f"{netlist}: the report's commit {r['commit']} is not the commit of its run "
+                       f"({c_raw}, in {path})")
+    return out
 
 
 def output_problems(netlist: str, rep: dict, per: dict, raw: Path) -> list[str]:
@@ -241,20 +335,24 @@ def run(reports: dict, raws: dict, gds: Path, unmet_path: Path) -> int:
         rep = load_report(Path(reports.get(netlist) or ROOT / "build" / "bench" / netlist / corner / "results.json"),
                           netlist, corner)
         raw = Path(raws.get(netlist) or ROOT / "build" / "sim" / "bench" / netlist / corner / "prbs" / "out.raw")
-        again, at, per = remeasure(raw, rep, bench.Conditions(spec, corner))
+        cond = bench.Conditions(spec, corner)
+        again, at, per, ran = remeasure(raw, rep, cond)
         for k, v in again.items():
             if abs(v - rep["figures"][k]) > 1e-9 * abs(v) + SAME[k]:    # the same code on the same data
                 problems.append(f"{netlist}: {k} in the report ({rep['figures'][k]:.6g}) is not what its raw "
-                                f"file {raw} gives ({v:.6g})")
+                                f"files give ({v:.6g}; {bench.rel(raw)})")
         problems += output_problems(netlist, rep, per, raw)
+        problems += condition_problems(netlist, rep, cond, ran)
         for k in BENCH_FIGURES:
             a, b = rep["figures"][k], rep["independent"][k]
             if not agrees(a, b, k):
                 problems.append(f"{netlist}: {k} {fmt(k, a)} disagrees with ngspice's own measure {fmt(k, b)}")
-        values[key] = {k: rep["figures"][k] for k in BENCH_FIGURES} | {"area": area, "dcd": None}
+        # the table holds the re-made figures: what the raw files give, never a report's word
+        values[key] = {k: again[k] for k in BENCH_FIGURES} | {"area": area, "dcd": None}
         where[key] = at
-        folder = next((f for f in rep["run"].get("folders", []) if f.endswith("/prbs")), "?")
-        runs[key] = f"{rep['run'].get('command')} in {folder}, commit {rep['run'].get('commit', 'not recorded')}"
+        commits = sorted(set(ran["commits"].values()))
+        runs[key] = (f"{rep['run'].get('command')} in {bench.rel(ran['folders']['prbs'])}, commit "
+                     f"{' / '.join(commits)} (from the raw files' titles)")
     judged, fails = judge(spec, values, unmet, where)
     print_table(spec, judged, values, runs, area)
     lines = unmet_lines(unmet, judged)

@@ -120,7 +120,8 @@ def run(deck_text: str, label: str, raw: bool = True, files: dict[str, str] | No
 
 
 class Raw:
-    """An ngspice raw file, binary or ascii, one real-valued plot: `raw['v(vop)']`, `raw.t`.
+    """An ngspice raw file, binary or ascii, one real-valued plot: `raw['v(vop)']`, `raw.t`,
+    `raw.title` (the deck's first line, as ngspice writes it: in lower case).
 
     A file that is not complete (header fields missing, fewer values than its header promises,
     trailing bytes, non-finite numbers) raises SimError: a garbled file must not yield numbers.
@@ -151,6 +152,7 @@ class Raw:
         if "complex" in field("Flags"):
             raise SimError(f"{path}: complex raw files are not supported")
         self.plot = field("Plotname")
+        self.title = field("Title")
         lines = head.split("Variables:\n", 1)[-1].strip().splitlines()
         if len(lines) != nvars or nvars < 1 or npts < 1:
             raise SimError(f"{path}: garbled raw file ({len(lines)} variable lines for {nvars}, "

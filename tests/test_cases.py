@@ -58,3 +58,63 @@ def test_vom_eye_case_fails_the_check_naming_the_output(vom_eye_runs, stem, benc
     assert line.endswith("limit min 0.8 Vdd") and f" at {miss}," in line, p.stdout
     assert "spec check: FAIL" in p.stdout
 
+
+# ---- c-report-edit: a report that differs from its raw files or the specification fails
+
+REPORT_EDIT = json.loads((CASES / "c-report-edit" / "mutations.json").read_text())["cases"]
+# what the check must name for each case
+NAMES = {"overstress_both": r"schematic: overstress in the report \(1\.1\) is not what its raw files give",
+         "static_halved": r"schematic: static_current in the report .* is not what its raw files give",
+         "commit_other": r"schematic: the report's commit 0123456789abcdef0123456789abcdef01234567 is not the commit of its run",
+         "folders_other": r"schematic: the report names the run folders \['build/sim/bench/other/",
+         "mid_level_moved": r"schematic: the report's run\.vth = 1\.75\d* is not the specification's 1\.8"}
+
+
+def _path_set(d, dotted, value):
+    *head, last = dotted.split(".")
+    for k in head:
+        d = d[k]
+    d[last] = value
+
+
+def _path_get(d, dotted):
+    for k in dotted.split("."):
+        d = d[k]
+    return d
+
+
+def mid_level_moved(rep):
+    """The case's 'mid_level_moved': run.vth set to the report's own vop mean, and the eye and DC
+    level figures (Python and ngspice's) set to what the raw file gives at that level, so that the
+    report agrees with its raw file under its own stated conditions."""
+    from nss import bench, ngspice
+    from nss import spec as specmod
+    vth = rep["detail"]["outputs"]["vop"]["mean"]
+    cond = bench.Conditions(specmod.load(), "typical")
+    cond.vth = vth
+    per = bench.output_measures(cond, ngspice.Raw(BUILD / "sim" / "bench" / "schematic" / "typical" / "prbs" / "out.raw"))
+    figs, _ = bench.row_figures(cond, per)
+    rep["run"]["vth"] = vth
+    for k in ("eye_vertical", "eye_horizontal", "dc_level"):
+        rep["figures"][k] = rep["independent"][k] = figs[k]
+
+
+@pytest.mark.parametrize("case", REPORT_EDIT, ids=[c["id"] for c in REPORT_EDIT])
+def test_report_edit_case_fails_the_check_naming_it(case, bench_schematic, bench_extracted, layout, tmp_path):
+    import re
+    assert case["id"] in NAMES and case["expected"].startswith("check fails")
+    rep = json.loads((BUILD / "bench" / "schematic" / "typical" / "results.json").read_text())
+    if case["id"] == "mid_level_moved":
+        mid_level_moved(rep)
+    else:
+        for k, v in (case.get("set") or {}).items():
+            _path_set(rep, k, v)
+        for k, f in (case.get("scale") or {}).items():
+            _path_set(rep, k, _path_get(rep, k) * f)
+    copy = tmp_path / "results.json"
+    copy.write_text(json.dumps(rep, indent=1))
+    p = make("check", f"REPORT={copy}")
+    assert p.returncode != 0, p.stdout
+    assert re.search(NAMES[case["id"]], p.stdout), p.stdout
+    run_line = next(ln for ln in p.stdout.splitlines() if ln.startswith("run schematic typical:"))
+    assert "0123456789abcdef" not in run_line and "/other/" not in run_line, run_line

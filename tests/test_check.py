@@ -321,11 +321,11 @@ def test_relative_agreement_is_taken_on_the_greater_value_in_either_order(k):
 
 # ---- a synthetic bench run: the real bench code, ngspice replaced
 
-def write_raw(path, names, cols, plot="Transient Analysis"):
-    """An ngspice binary raw file (real, one plot)."""
+def write_raw(path, names, cols, plot="Transient Analysis", title="* synthetic bench"):
+    """An ngspice binary raw file (real, one plot); the title in lower case, as ngspice writes it."""
     cols = [np.asarray(c, float) for c in cols]
     kind = ["time"] + ["current" if n.startswith("i(") else "voltage" for n in names[1:]]
-    head = ["Title: * synthetic bench", "Date: Thu Jan  1 00:00:00  2026", f"Plotname: {plot}", "Flags: real",
+    head = [f"Title: {title.lower()}", "Date: Thu Jan  1 00:00:00  2026", f"Plotname: {plot}", "Flags: real",
             f"No. Variables: {len(names)}", f"No. Points: {len(cols[0])}", "Variables:"]
     head += [f"\t{i}\t{n}\t{k}" for i, (n, k) in enumerate(zip(names, kind))]
     path.parent.mkdir(parents=True, exist_ok=True)
@@ -333,13 +333,14 @@ def write_raw(path, names, cols, plot="Transient Analysis"):
                      + np.column_stack(cols).astype("<f8").tobytes())
 
 
-def nrz(t, bits, lo, hi, t0, ui, lat, tr):
-    """bits[k] from t0 + k*ui + lat, linear ramps of tr centred there."""
+def nrz(t, bits, lo, hi, t0, ui, lat, tr, late=None):
+    """bits[k] from t0 + k*ui + lat, linear ramps of tr centred there; `late` {k: dt} moves
+    the edge into bit k by dt."""
     lv = [hi if b else lo for b in bits]
     tp, vp = [0.0], [lv[0]]
     for k in range(1, len(bits)):
         if lv[k] != lv[k - 1]:
-            c = t0 + k * ui + lat
+            c = t0 + k * ui + lat + (late or {}).get(k, 0.0)
             tp += [c - tr / 2, c + tr / 2]
             vp += [lv[k - 1], lv[k]]
     tp.append(t[-1] + 1e-9)
@@ -357,34 +358,50 @@ class FakeSpice:
     currents), prbs (a raw file of synthetic waveforms and ngspice-style `meas` results computed
     from them) and post (the sample values, mean and charges)."""
 
-    def __init__(self, plan, root, states, lat=60e-12, dt=2e-12, squeeze=None):
-        """`squeeze` {output: x} moves that output's levels x inwards from each rail (its eye
-        height 1 Vdd - 2x, its mean unchanged to first order)."""
+    def __init__(self, plan, root, states, lat=60e-12, dt=2e-12, squeeze=None, shift=None, late=None,
+                 spike=None, iscale=1.0):
+        """Knobs, each to put one figure where a test wants it: `squeeze` {output: x} moves that
+        output's levels x inwards from each rail (eye height 1 Vdd - 2x, mean unchanged to first
+        order); `shift` {output: dv} moves both its levels by dv (its mean); `late` {output: (k, dt)}
+        delays its edge into bit k by dt (horizontal eye 1 - dt/UI); `spike` puts M6's drain-source
+        pair at that voltage for one sample while vop is high (the overstress figure); `iscale`
+        scales the rails' transient currents (the energy)."""
         self.plan, self.root, self.states = plan, Path(root), states
-        sq = squeeze or {}
+        sq, sh, lt = squeeze or {}, shift or {}, late or {}
         p = plan
         t = np.arange(0.0, p.stop + dt / 2, dt)
         seq, inv = p.seq, [1 - b for b in p.seq]
         vdd, vddh = p.v["vdd"], p.v["vddh"]
         a = dict(t0=p.t0, ui=p.ui)
+
+        def out(o, bits):
+            x, dv = sq.get(o, 0.0), sh.get(o, 0.0)
+            k_dt = dict([lt[o]]) if o in lt else None
+            return nrz(t, bits, vdd + x + dv, vddh - x + dv, lat=lat, tr=20e-12, late=k_dt, **a)
         w = {"v(din)": nrz(t, seq, 0, vdd, lat=0.0, tr=p.edge, **a),
              "v(dinb)": nrz(t, inv, 0, vdd, lat=0.0, tr=p.edge, **a),
              "v(vip)": nrz(t, seq, 0, vdd, lat=25e-12, tr=20e-12, **a),
              "v(vim)": nrz(t, inv, 0, vdd, lat=25e-12, tr=20e-12, **a),
-             "v(vop)": nrz(t, seq, vdd + sq.get("vop", 0), vddh - sq.get("vop", 0), lat=lat, tr=20e-12, **a),
-             "v(vom)": nrz(t, inv, vdd + sq.get("vom", 0), vddh - sq.get("vom", 0), lat=lat, tr=20e-12, **a),
+             "v(vop)": out("vop", seq), "v(vom)": out("vom", inv),
              "v(vdd)": np.full_like(t, vdd), "v(vddh)": np.full_like(t, vddh),
              "v(outp)": nrz(t, seq, 0, vddh, lat=lat + 30e-12, tr=20e-12, **a),
              "v(outm)": nrz(t, inv, 0, vddh, lat=lat + 30e-12, tr=20e-12, **a),
-             "v(xdut.n1)": nrz(t, inv, 0, vdd, lat=lat, tr=20e-12, **a),
-             "v(xdut.n2)": nrz(t, seq, 0, vdd, lat=lat, tr=20e-12, **a)}
+             # n1 moves vom through C1 and n2 moves vop: a late edge is late on its side's nodes too
+             "v(xdut.n1)": nrz(t, inv, 0, vdd, lat=lat, tr=20e-12, late=dict([lt["vom"]]) if "vom" in lt else None, **a),
+             "v(xdut.n2)": nrz(t, seq, 0, vdd, lat=lat, tr=20e-12, late=dict([lt["vop"]]) if "vop" in lt else None, **a)}
         w["v(xdut.n3)"] = w["v(xdut.n1)"] + 0.05
         w["v(xdut.n4)"] = w["v(xdut.n2)"] + 0.05
+        if spike is not None:
+            # a sample in the middle of the run where vop and n2 sit high: n4 there makes M6's
+            # drain-source pair `spike` while every other pair of M4 and M6 stays near Vdd or less
+            i = next(j for j in range(len(t) // 2, len(t))
+                     if w["v(vop)"][j] == vddh and w["v(xdut.n2)"][j] == vdd)
+            w["v(xdut.n4)"][i] = vddh - spike
         edges = [p.t0 + k * p.ui for k in range(1, len(seq)) if seq[k] != seq[k - 1]]
         pulse = sum(np.exp(-0.5 * ((t - te - lat) / 5e-12) ** 2) for te in edges)
         # ngspice's source current flows into its + terminal: a rail that feeds the block is negative
-        w["i(vdd)"] = -(10e-6 + 0.4e-3 * pulse)
-        w["i(vddh)"] = -(3e-6 + 0.2e-3 * pulse)
+        w["i(vdd)"] = -(10e-6 + 0.4e-3 * pulse) * iscale
+        w["i(vddh)"] = -(3e-6 + 0.2e-3 * pulse) * iscale
         self.t, self.w = t, w
 
     def wave(self, net):
@@ -394,6 +411,8 @@ class FakeSpice:
     def __call__(self, deck, label, raw=True, files=None):
         folder = self.root / label
         folder.mkdir(parents=True, exist_ok=True)
+        (folder / "deck.cir").write_text(deck)
+        title = deck.splitlines()[0]
         kind = label.rsplit("/", 1)[1]
         if kind.startswith("op_"):
             high = kind == "op_vip_high"
@@ -402,11 +421,11 @@ class FakeSpice:
             vals = {"i(vdd)": -ivdd, "i(vddh)": -ivddh, "v(vop)": p.v["vddh"] if high else p.v["vdd"],
                     "v(vom)": p.v["vdd"] if high else p.v["vddh"], "v(vip)": p.v["vdd"] * high,
                     "v(vim)": p.v["vdd"] * (not high)}
-            write_raw(folder / "out.raw", list(vals), [[v] for v in vals.values()], "Operating Point")
+            write_raw(folder / "out.raw", list(vals), [[v] for v in vals.values()], "Operating Point", title)
             return ngspice.Run(folder, "\n".join(f"{k} = {v:.9e}" for k, v in vals.items()) + "\n")
         if kind == "prbs":
             names = ["time"] + self.plan.saved()
-            write_raw(folder / "out.raw", names, [self.t] + [self.w[n] for n in names[1:]])
+            write_raw(folder / "out.raw", names, [self.t] + [self.w[n] for n in names[1:]], title=title)
             return ngspice.Run(folder, self.prbs_log(deck))
         if kind == "post":
             return ngspice.Run(folder, self.post_log(deck))
@@ -471,6 +490,7 @@ def synthetic(tmp_path_factory):
     runs = {}
     with pytest.MonkeyPatch.context() as mp:
         mp.setattr(bench, "plot_eye", lambda *a, **k: None)
+        mp.setattr(ngspice, "SIM", root / "sim")
         for name in ("schematic", "extracted"):
             mp.setattr(ngspice, "run", FakeSpice(plan, root / "sim", STATES[name]))
             out = root / "bench" / name / "typical"
@@ -492,6 +512,17 @@ def real_inputs():
     return None
 
 
+def copy_run(src_rep, src_raw, dst):
+    """A copy of a bench run (its report and its run folder: the operating points, the PRBS run
+    and the post pass) in `dst`; the copied report names the copied folders, as the bench would
+    have written them there. Returns (report, PRBS raw file) of the copy."""
+    run = Path(src_raw).parent.parent
+    shutil.copytree(run, dst / "run")
+    rep = json.loads(Path(src_rep).read_text())
+    rep["run"]["folders"] = [str(dst / "run" / Path(f).name) for f in rep["run"]["folders"]]
+    return write_json(dst / "results.json", rep), dst / "run" / "prbs" / "out.raw"
+
+
 def synthetic_unmet(path):
     return write_yaml(path, {"rows": [], "not_built": [{"item": "Monte Carlo (synthetic)", "rows": ["dcd"]}]})
 
@@ -506,10 +537,7 @@ def inputs(request, synthetic, tmp_path, monkeypatch):
     reports, raws = {}, {}
     for name in ("schematic", "extracted"):
         src_rep, src_raw = (real[0][name], real[1][name]) if real else synthetic[0][name][:2]
-        reports[name] = tmp_path / f"{name}.json"
-        raws[name] = tmp_path / f"{name}.raw"
-        shutil.copyfile(src_rep, reports[name])
-        shutil.copyfile(src_raw, raws[name])
+        reports[name], raws[name] = copy_run(src_rep, src_raw, tmp_path / name)
     gds = tmp_path / "ls_b.gds"
     shutil.copyfile(real[2] if real else synthetic[1], gds)
     unmet = tmp_path / "unmet.yaml"
@@ -566,36 +594,96 @@ def unmet_without(i, rid, name):
     write_yaml(Path(i["unmet"]), d)
 
 
-PAST = {"data_rate": lambda lim: lim * (1 - 1e-4), "static_current": lambda lim: lim * (1 + 1e-4),
-        "overstress": lambda lim: 1.3201}
+def synthetic_schematic(tmp_path, states=None, **knobs):
+    """A synthetic schematic bench run in tmp_path with FakeSpice's knobs: (report, raw, result)."""
+    text = netlist.render("spice")
+    devs = netlist.devices(text)
+    plan = bench.Plan(SPEC, "typical", text, devs)
+    with pytest.MonkeyPatch.context() as mp:
+        mp.setattr(bench, "plot_eye", lambda *a, **k: None)
+        mp.setattr(ngspice, "SIM", tmp_path / "sim")
+        mp.setattr(ngspice, "run", FakeSpice(plan, tmp_path / "sim", states or STATES["schematic"], **knobs))
+        res = bench.run_bench(text, devs, "typical", "schematic", tmp_path / "bench")
+    return tmp_path / "bench" / "results.json", tmp_path / "sim" / "bench" / "schematic" / "typical" / "prbs" / "out.raw", res
 
 
-@pytest.mark.parametrize("name", ["schematic", "extracted"])
-@pytest.mark.parametrize("rid", list(PAST))
-def test_one_figure_past_its_limit_fails_the_check(inputs, capsys, rid, name):
-    """The report's figure and ngspice's agree, and sit just past the limit: the check fails,
-    names the row and the netlist, and still prints the unmet list."""
-    rep = json.loads(inputs["reports"][name].read_text())
-    v = PAST[rid](SPEC.rows[rid].limit)
-    rep["figures"][rid] = rep["independent"][rid] = v
-    write_json(inputs["reports"][name], rep)
-    unmet_without(inputs, rid, name)
-    rc = run_check(inputs)
-    out = capsys.readouterr().out
-    assert rc == 1
-    assert f"FAIL: {rid} ({name}, typical): FAIL, value {check.fmt(rid, v)}" in out
-    assert "Unmet list (" in out and f"row {rid} ({name}, typical)" in out.split("Unmet list (")[1]
-    assert out.rstrip().endswith("problem(s))")
+def check_schematic(synthetic, tmp_path, rep, raw):
+    """The check of a schematic run beside the synthetic extracted one: (exit code, output)."""
+    rep_x, raw_x, _ = synthetic[0]["extracted"]
+    return check.run({"schematic": str(rep), "extracted": str(rep_x)},
+                     {"schematic": str(raw), "extracted": str(raw_x)}, synthetic[1],
+                     synthetic_unmet(tmp_path / "unmet.yaml"))
+
+
+def edge_into(out, skip=10):
+    """A bit k inside the judged ones where the bits that `out` carries have an edge."""
+    bits = COND.bits(out)
+    return next(k for k in range(COND.first + skip, len(bits)) if bits[k] != bits[k - 1])
+
+
+def knobs_for(tmp_path, rid, out, past):
+    """FakeSpice knobs that put row `rid` (on output `out` where it is a per-output row) just past
+    its limit (past=True) or just inside it, by 1e-4 of the limit."""
+    row = SPEC.rows[rid]
+    e = 1e-4 * (1 if past else -1) * (1 if row.kind == "max" else -1)
+    target = row.limit * (1 + e)
+    if rid == "eye_vertical":
+        return dict(squeeze={out: (SPEC.vdd - target) / 2})
+    if rid == "eye_horizontal":
+        return dict(late={out: (edge_into(out), (1 - target) * COND.ui)})
+    if rid == "overstress":
+        return dict(spike=target)
+    if rid == "static_current":
+        return dict(states={"vip_high": (target - 5e-6, 5e-6), "vip_low": (9e-6, 1e-6)})
+    if rid == "energy":
+        base = synthetic_schematic(tmp_path / "base")[2]["figures"]["energy"]
+        return dict(iscale=target / base)
+    if rid == "dc_level":
+        # the mean moves the crossings (and so the window) a little: three secant steps
+        shift = 0.0
+        for i in range(3):
+            d = synthetic_schematic(tmp_path / f"step{i}", shift={out: shift})[2]["detail"]["outputs"][out]
+            shift += COND.vth * (1 + target) - d["mean"]
+        return dict(shift={out: shift})
+    raise AssertionError(rid)
+
+
+E2E = [(rid, o) for rid in ("eye_vertical", "eye_horizontal", "dc_level") for o in SPEC.outputs] + \
+      [(rid, None) for rid in ("overstress", "static_current", "energy")]
+
+
+@pytest.mark.parametrize("past", [True, False], ids=["past", "inside"])
+@pytest.mark.parametrize("rid,out", E2E, ids=[f"{r}-{o or 'block'}" for r, o in E2E])
+def test_a_run_just_past_a_limit_fails_the_check(synthetic, tmp_path, capsys, rid, out, past):
+    """The whole path (bench, report, re-measure from the raw files, check) on a synthetic run
+    whose one figure (on one output, the other output wide inside) sits 1e-4 of the limit past it,
+    or inside it: past, the check fails naming the row (and the output); inside, it passes."""
+    knobs = knobs_for(tmp_path, rid, out, past)
+    rep, raw, res = synthetic_schematic(tmp_path / "run", **knobs)
+    got = res["detail"]["outputs"][out][{"eye_vertical": "height", "eye_horizontal": "width",
+                                         "dc_level": "dc_level"}[rid]] if out else res["figures"][rid]
+    assert SPEC.rows[rid].passes(got) != past and abs(SPEC.rows[rid].margin(got)) < 3e-4 * SPEC.rows[rid].limit, got
+    if out:
+        assert res["figures"][rid] == got and res["detail"]["worst"][rid] == out
+    rc, text = check_schematic(synthetic, tmp_path, rep, raw), capsys.readouterr().out
+    if past:
+        assert rc == 1 and f"FAIL: {rid} (schematic, typical): FAIL, value {check.fmt(rid, got)}" in text, text
+        if out:
+            assert f"value {check.fmt(rid, got)} at {out}," in text
+    else:
+        assert rc == 0, text
 
 
 MOVES = {"eye_vertical": lambda v: v + 1e-3, "eye_horizontal": lambda v: v + 1e-3,
-         "energy": lambda v: v * 1.004, "dc_level": lambda v: v + 1e-4}
+         "energy": lambda v: v * 1.004, "dc_level": lambda v: v + 1e-4,
+         "overstress": lambda v: v - 1e-3, "static_current": lambda v: v * 0.996}
 
 
 @pytest.mark.parametrize("k", list(MOVES))
 def test_a_report_that_is_not_its_raw_files_fails(inputs, capsys, k):
-    """A figure moved by less than the agreement with ngspice allows (energy: 0.4 %, within the
-    0.5 % agreement), and inside its limit: only re-measuring the raw file catches it."""
+    """A figure moved by less than the agreement with ngspice allows (energy and static current:
+    0.4 %, within the 0.5 % agreement), and inside its limit: only re-measuring the raw files
+    catches it (overstress from the PRBS run, static current from the operating points)."""
     name = "extracted"
     rep = json.loads(inputs["reports"][name].read_text())
     rep["figures"][k] = MOVES[k](rep["figures"][k])
@@ -605,6 +693,110 @@ def test_a_report_that_is_not_its_raw_files_fails(inputs, capsys, k):
     rc = run_check(inputs)
     out = capsys.readouterr().out
     assert rc == 1 and f"FAIL: {name}: {k} in the report" in out and "Unmet list (" in out
+
+
+def _set_run(key, value):
+    return lambda rep, i: rep["run"].__setitem__(key, value)
+
+
+def _scale_run(key, f):
+    return lambda rep, i: rep["run"].__setitem__(key, rep["run"][key] * f)
+
+
+def _folders_of_other_run(rep, i):
+    rep["run"]["folders"] = [f.replace("/run/", "/other/") for f in rep["run"]["folders"]]
+
+
+def _output_figure(o, k, dv):
+    return lambda rep, i: rep["detail"]["outputs"][o].__setitem__(k, rep["detail"]["outputs"][o][k] + dv)
+
+
+# report edits the figures alone would not show: each must fail, the message naming what
+BINDINGS = [
+    ("commit", _set_run("commit", "0123456789ab"), r"the report's commit 0123456789ab is not the commit of its run"),
+    ("folders", _folders_of_other_run, r"the report names the run folders"),
+    ("mid-level", _set_run("vth", 1.7541), r"run\.vth = 1\.7541 is not the specification's 1\.8"),
+    ("unit interval", _scale_run("ui", 2), r"run\.ui = 2e-10 is not the specification's 1e-10"),
+    ("t0", _scale_run("t0", 1.5), r"run\.t0 .* is not the specification's"),
+    ("bits", _set_run("bits", 63), r"run\.bits = 63 is not the specification's 127"),
+    ("lead bits", _set_run("lead_bits", 4), r"run\.lead_bits = 4 is not"),
+    ("tail bits", _set_run("tail_bits", 9), r"run\.tail_bits = 9 is not"),
+    ("vom height", _output_figure("vom", "height", 1e-3), r"vom height in the report"),
+    ("vop width", _output_figure("vop", "width", -1e-3), r"vop width in the report"),
+    ("vom level", _output_figure("vom", "dc_level", 1e-4), r"vom dc_level in the report"),
+    ("vop errors", _output_figure("vop", "errors", 1), r"vop has 0 bit error\(s\) in its raw file; the report says 1"),
+]
+
+
+@pytest.mark.parametrize("what,mutate,match", BINDINGS, ids=[b[0] for b in BINDINGS])
+def test_a_report_not_bound_to_its_run_and_the_spec_fails(inputs, capsys, what, mutate, match):
+    name = "schematic"
+    rep = json.loads(inputs["reports"][name].read_text())
+    mutate(rep, inputs)
+    write_json(inputs["reports"][name], rep)
+    rc = run_check(inputs)
+    out = capsys.readouterr().out
+    assert rc == 1 and re.search(rf"FAIL: {name}: .*{match}", out), out
+
+
+def _deck_line(old, new):
+    def f(run):
+        d = run / "prbs" / "deck.cir"
+        text = d.read_text()
+        assert re.search(old, text, re.M), old
+        d.write_text(re.sub(old, new, text, count=1, flags=re.M))
+    return f
+
+
+def _raw_vector(vec, fn):
+    def f(run):
+        r = ngspice.Raw(run / "prbs" / "out.raw")
+        write_raw(run / "prbs" / "out.raw", r.names, [fn(r[n]) if n == vec else r[n] for n in r.names],
+                  title=r.title)
+    return f
+
+
+def _retitle(part, title):
+    def f(run):
+        r = ngspice.Raw(run / part / "out.raw")
+        write_raw(run / part / "out.raw", r.names, [r[n] for n in r.names], r.plot, title=title)
+    return f
+
+
+# damages of the run folder that the report alone would not show: each must fail by name
+RUN_DAMAGES = [
+    ("corner section", _deck_line(r"^\.lib cornerMOSlv\.lib mos_tt", ".lib cornerMOSlv.lib mos_ss"),
+     "the deck's cornerMOSlv section is \\['mos_ss'\\]"),
+    ("temperature", _deck_line(r"^\.temp .*$", ".temp 85"), "the deck's temperature is \\['85'\\]"),
+    ("vdd", _raw_vector("v(vdd)", lambda v: v * 0.95), r"v\(vdd\) in the raw file departs"),
+    ("vddh", _raw_vector("v(vddh)", lambda v: v + 0.01), r"v\(vddh\) in the raw file departs"),
+    ("input late", _raw_vector("v(din)", lambda v: np.roll(v, 1)), r"input v\(din\) is not the specification's pattern"),
+    ("op commit", _retitle("op_vip_low", "* ls_b bench: dc operating point (commit 0123456789ab)"),
+     r"is not the commit of its run \(0123456789ab, in .*op_vip_low"),
+]
+
+
+@pytest.mark.parametrize("what,damage,match", RUN_DAMAGES, ids=[d[0] for d in RUN_DAMAGES])
+def test_a_run_folder_that_is_not_the_specifications_fails(inputs, capsys, what, damage, match):
+    name = "extracted"
+    damage(inputs["raws"][name].parent.parent)
+    rc = run_check(inputs)
+    out = capsys.readouterr().out
+    assert rc == 1 and re.search(rf"FAIL: {name}: .*{match}", out), out
+
+
+@pytest.mark.parametrize("part,what", [("prbs/deck.cir", "the deck of the PRBS run is missing"),
+                                       ("op_vip_high/out.raw", "not found"), ("op_vip_low/out.raw", "not found")])
+def test_a_missing_run_file_stops_the_check(inputs, part, what):
+    (inputs["raws"]["schematic"].parent.parent / part).unlink()
+    with pytest.raises(CheckError, match=what):
+        run_check(inputs)
+
+
+def test_a_raw_file_without_a_commit_stops_the_check(inputs):
+    _retitle("prbs", "* ls_b bench: prbs7")(inputs["raws"]["schematic"].parent.parent)
+    with pytest.raises(CheckError, match="its title names no commit"):
+        run_check(inputs)
 
 
 @pytest.mark.parametrize("k", ["overstress", "static_current"])
@@ -680,8 +872,11 @@ def test_a_check_that_cannot_run_leaves_no_older_verdict_behind(inputs, capsys):
 
 def test_remeasure_gives_the_reports_figures(synthetic):
     for name, (rep, raw, res) in synthetic[0].items():
-        again, where, per = check.remeasure(raw, res, COND)
+        again, where, per, ran = check.remeasure(raw, res, COND)
         assert where == {k: v for k, v in res["detail"]["worst"].items()}, name
+        assert set(again) == set(check.BENCH_FIGURES)
+        assert {check.run_folders(raw)[x] for x in check.RUN_PARTS} == \
+            {(check.ROOT / f if not Path(f).is_absolute() else Path(f)).resolve() for f in res["run"]["folders"]}
         assert set(per) == set(SPEC.outputs)
         for k, v in again.items():
             assert v == pytest.approx(res["figures"][k], rel=1e-12, abs=1e-18), (name, k)
@@ -701,13 +896,14 @@ def test_remeasure_fails_on_a_missing_or_garbled_raw_file(synthetic, tmp_path):
         check.remeasure(head, res, COND)
 
 
-def test_remeasure_fails_on_a_raw_file_without_the_output(synthetic, tmp_path):
-    _, raw, res = synthetic[0]["schematic"]
-    r = ngspice.Raw(raw)
-    names = [n for n in r.names if n != "v(vop)"]
-    p = tmp_path / "novop.raw"
-    write_raw(p, names, [r[n] for n in names])
-    with pytest.raises(CheckError, match="v\\(vop\\)"):
+@pytest.mark.parametrize("vec", ["v(vop)", "v(vom)", "v(xdut.n3)"])
+def test_remeasure_fails_on_a_raw_file_without_an_output_or_a_held_net(synthetic, tmp_path, vec):
+    rep, raw, res = synthetic[0]["schematic"]
+    _, p = copy_run(rep, raw, tmp_path)
+    r = ngspice.Raw(p)
+    names = [n for n in r.names if n != vec]
+    write_raw(p, names, [r[n] for n in names], title=r.title)
+    with pytest.raises(CheckError, match=re.escape(vec)):
         check.remeasure(p, res, COND)
 
 
@@ -857,35 +1053,6 @@ def test_one_output_just_past_a_limit_decides_the_row(out, term, side, order):
     assert all(f" at {out}," in f for f in fails), fails
     if term != "errors":
         assert figs[row] == past and where[row] == out
-
-
-@pytest.mark.parametrize("out", list(SPEC.outputs))
-@pytest.mark.parametrize("height,fails", [(0.9599, True), (0.9601, False)], ids=["past", "inside"])
-def test_one_output_alone_decides_the_check(synthetic, tmp_path, monkeypatch, capsys, out, height, fails):
-    """The whole path (bench, report, re-measure, check) on a synthetic run whose one output has
-    an eye just past (or inside) 0.8 Vdd while the other output is wide open."""
-    monkeypatch.setattr(check, "OUT", tmp_path / "check")
-    text = netlist.render("spice")
-    devs = netlist.devices(text)
-    plan = bench.Plan(SPEC, "typical", text, devs)
-    monkeypatch.setattr(bench, "plot_eye", lambda *a, **k: None)
-    monkeypatch.setattr(ngspice, "run", FakeSpice(plan, tmp_path / "sim", STATES["schematic"],
-                                                  squeeze={out: (SPEC.vdd - height) / 2}))
-    res = bench.run_bench(text, devs, "typical", "schematic", tmp_path / "bench")
-    other = next(o for o in SPEC.outputs if o != out)
-    assert res["detail"]["outputs"][out]["height"] == pytest.approx(height, abs=1e-9)
-    assert res["detail"]["outputs"][other]["height"] == pytest.approx(SPEC.vdd, abs=1e-9)
-    rep_x, raw_x, _ = synthetic[0]["extracted"]
-    rc = check.run({"schematic": str(tmp_path / "bench" / "results.json"), "extracted": str(rep_x)},
-                   {"schematic": str(tmp_path / "sim" / "bench" / "schematic" / "typical" / "prbs" / "out.raw"),
-                    "extracted": str(raw_x)}, synthetic[1], synthetic_unmet(tmp_path / "unmet.yaml"))
-    text_out = capsys.readouterr().out
-    if fails:
-        assert rc == 1
-        assert f"FAIL: eye_vertical (schematic, typical): FAIL, value {check.fmt('eye_vertical', height)} at {out}," \
-            in text_out, text_out
-    else:
-        assert rc == 0, text_out
 
 
 def test_nan_never_passes_a_row():
