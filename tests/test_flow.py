@@ -71,14 +71,19 @@ def damaged(fault_dir, bench_schematic, bench_extracted, layout):
     return rep, raw
 
 
-def test_check_fails_on_a_figure_just_past_its_limit(damaged):
+def test_check_judges_the_raw_files_not_the_reports_word(damaged):
+    """A report whose eye figure (and ngspice's) was edited to sit just past its limit: the check
+    fails on the edit, and its table still holds what the raw files give."""
     rep, raw = damaged
     d = json.loads(rep.read_text())
     lim = specmod.load().rows["eye_vertical"].limit
+    true = d["figures"]["eye_vertical"]
     d["figures"]["eye_vertical"] = d["independent"]["eye_vertical"] = lim - 1e-4
     rep.write_text(json.dumps(d))
     p = make("check", f"REPORT={rep}")
-    assert p.returncode != 0 and "eye_vertical (schematic, typical): FAIL" in p.stdout
+    assert p.returncode != 0 and "schematic: eye_vertical in the report" in p.stdout
+    row = next(ln for ln in p.stdout.splitlines() if ln.startswith("eye_vertical "))
+    assert f"{true * 1e3:.4g} mV" in row, row
 
 
 def test_check_fails_on_a_removed_raw_file(damaged):
