@@ -9,9 +9,19 @@ PEX_VENV := .venv-pex
 # klayout-pex needs Python 3.12: pyenv's newest 3.12, else a python3.12 on PATH
 PY312 ?= $(or $(shell v=$$(pyenv versions --bare 2>/dev/null | grep -E '^3\.12(\.[0-9]+)?$$' | tail -1); \
              test -n "$$v" && echo "$$(pyenv prefix $$v)/bin/python3.12"),$(shell command -v python3.12))
-# uv's and pip's caches stay in build/, so an empty HOME stays empty
-export UV_CACHE_DIR := $(CURDIR)/$(BUILD)/cache/uv
-export PIP_CACHE_DIR := $(CURDIR)/$(BUILD)/cache/pip
+# Per-user files of the tools stay in build/, so that HOME is left as it was (.ci/run fails on
+# anything new there): pip's and uv's caches; matplotlib's font cache and config (MPLCONFIGDIR,
+# else it writes HOME/.cache and HOME/.config); any other tool that follows the XDG folders; and
+# rustup's settings, which the rustup proxy writes when pip runs `rustc --version` for its
+# user-agent string (the project builds nothing with Rust, so that probe may fail: pip ignores it).
+HOMEFILES := $(CURDIR)/$(BUILD)/cache
+export UV_CACHE_DIR := $(HOMEFILES)/uv
+export PIP_CACHE_DIR := $(HOMEFILES)/pip
+export MPLCONFIGDIR := $(HOMEFILES)/matplotlib
+export XDG_CACHE_HOME := $(HOMEFILES)/xdg-cache
+export XDG_CONFIG_HOME := $(HOMEFILES)/xdg-config
+export XDG_DATA_HOME := $(HOMEFILES)/xdg-data
+export RUSTUP_HOME := $(HOMEFILES)/rustup
 
 LDIR := $(BUILD)/layout
 # gate inputs: pass a damaged copy through the same gate with GDS=, CDL=, PEX_CDL=, REPORT=, RAW=
