@@ -59,6 +59,18 @@ def test_vom_eye_case_fails_the_check_naming_the_output(vom_eye_runs, stem, benc
     assert "spec check: FAIL" in p.stdout
 
 
+# ---- c-lvs-fingers: a netlist whose finger count differs from the layout's fails LVS
+
+@pytest.mark.parametrize("patch,device", [("i1p_ng5_to_4", "I1P"), ("i4p_ng1_to_2", "I4P")])
+def test_lvs_fingers_case_fails_naming_the_device(layout, patch, device):
+    from test_gates import cdl_fault, lvs
+    cdl = cdl_fault(layout, patch, CASES / "c-lvs-fingers")
+    p, s = lvs(layout["gds"], cdl)
+    assert p.returncode != 0 and s["verdict"] == "FAIL", s
+    assert any(f"/{device} fingers:" in x for x in s["size_mismatches"]), s
+    assert device in p.stdout
+
+
 # ---- c-report-edit: a report that differs from its raw files or the specification fails
 
 REPORT_EDIT = json.loads((CASES / "c-report-edit" / "mutations.json").read_text())["cases"]

@@ -33,9 +33,10 @@ def gds_fault(layout, name):
     return dst
 
 
-def cdl_fault(layout, name):
+def cdl_fault(layout, name, folder=FAULTS):
+    """A copy of the kit-LVS netlist under build/faults/ with the patch `folder`/`name`.patch."""
     OUT.mkdir(parents=True, exist_ok=True)
-    patch = FAULTS / f"{name}.patch"
+    patch = folder / f"{name}.patch"
     assert patch.read_text().startswith("DELIBERATE TEST BUG")
     dst = OUT / f"{name}.cdl"
     shutil.copy(layout["cdl"], dst)
@@ -74,13 +75,32 @@ def test_layout_short_and_open_fail_lvs_only(layout, name):
 
 
 @pytest.mark.parametrize("name,why", [("cdl_w_plus_5nm", "kit"), ("cdl_l_plus_5nm", "kit"),
-                                      ("cdl_ports_swapped", "port_order")])
+                                      ("cdl_ports_swapped", "port_order"), ("cdl_i1n_ng_minus_1", "fingers"),
+                                      ("cdl_i3n_ng_plus_1", "fingers")])
 def test_netlist_faults_fail_lvs(layout, name, why):
     cdl = cdl_fault(layout, name)
     p, s = lvs(layout["gds"], cdl)
     assert p.returncode != 0 and s["verdict"] == "FAIL", s
     if why == "kit":
         assert s["kit_status"] == "FAIL"
+    elif why == "fingers":
+        # the kit deck merges fingers and passes: only the project's finger count sees it, and
+        # names the one device
+        assert s["kit_status"] == "PASS" and s["mismatches"] == [], s
+        assert len(s["size_mismatches"]) == 1 and "fingers" in s["size_mismatches"][0], s
     else:
         # the kit deck matches pins by name and passes the swap: only the port-order check sees it
         assert s["kit_status"] == "PASS" and s["port_order"], s
+
+
+def test_cdl_fingers_sums_parallel_lines_and_refuses_unreadable_ones(tmp_path):
+    from verification import lvs as lvsmod
+    p = tmp_path / "x.cdl"
+    p.write_text(".subckt x a b c d\nMA1 a g s b sg13_lv_nmos W=4u L=0.13u ng=2 m=1\n"
+                 "MA2 s g a b sg13_lv_nmos W=6u\n+ L=0.13u ng=3\nMB a g s b sg13_lv_nmos W=1u L=0.5u ng=1 m=2\n"
+                 "MC a h s b sg13_lv_nmos W=1u L=0.13u\nCC1 a b cap_cmim w=1u l=1u m=1\n.ends\n")
+    # A1 and A2 are in parallel (drain and source swapped): 5 fingers each way; B has another L
+    assert lvsmod.cdl_fingers(p) == {"A1": 5, "A2": 5, "B": 2, "C": 1}
+    p.write_text(".subckt x a b\nMA1 a g s b sg13_lv_nmos W=4u L=0.13u ng=two\n.ends\n")
+    with pytest.raises(SystemExit):
+        lvsmod.cdl_fingers(p)

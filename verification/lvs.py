@@ -7,7 +7,13 @@ run_lvs.py exits 0 on a mismatch, so the verdict is all of:
   1. its log says 'Congratulations! Netlists match.' and its summary Status is PASS;
   2. every circuit, net, device and pin pair of the .lvsdb cross-reference is a Match, each matched
      pin pair carries the same name on both sides (the xref alone says Match when two pins' names are
-     swapped), and matched devices agree in size (MOS W and L, cap_cmim w and l, isolbox a and p);
+     swapped), and matched devices agree in size (MOS W and L, cap_cmim w and l, isolbox a and p)
+     and, for MOS, in finger count: the deck merges a layout's fingers into one device and compares
+     W x m and L only, so a netlist with another ng passes it, although the kit's models then
+     derive junction areas and perimeters for a device that is not the drawn one. The layout's
+     count is the merged device's parts (its combined abstracts plus one); the netlist's is ng x m
+     summed over the CDL lines in parallel with the matched one (same model, L, gate, bulk and
+     source/drain nets: what the deck merges on its side);
   3. port order: the CDL's .subckt line lists the ports in the specification's interface order (the
      deck matches pins by name, so a swap there would pass it while every bench that instantiates
      the block by position is wired wrongly);
@@ -42,8 +48,35 @@ def name(o):
     return o.expanded_name() if hasattr(o, 'expanded_name') else o.name
 
 
-def compare_report(lvsdb):
-    """Every pair that is not a Match, pin pairs whose names differ, and size disagreements."""
+MOS_LINE = re.compile(r'^M(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$', re.I)
+
+
+def cdl_fingers(cdl):
+    """{device name (upper case, without the M): fingers} from the CDL's MOS lines: ng x m summed
+    over the lines in parallel with it (same model, L, gate, bulk and source/drain pair). A MOS
+    line whose ng, m or L cannot be read fails: a count that cannot be made is never a pass."""
+    text = re.sub(r'\n\+', ' ', Path(cdl).read_text())          # continuation lines
+    lines = []
+    for ln in text.splitlines():
+        m = MOS_LINE.match(ln.strip())
+        if not m:
+            continue
+        name, d, g, s_, b, model, rest = m.groups()
+        params = {k.lower(): v for k, v in re.findall(r'(\w+)\s*=\s*(\S+)', rest)}
+        try:
+            ng, mult = int(params.get('ng', '1')), int(float(params.get('m', '1')))
+            l = params['l']
+        except (KeyError, ValueError):
+            fail(f'{cdl}: MOS line {name}: ng, m or L unreadable: {ln.strip()}')
+        if ng < 1 or mult < 1:
+            fail(f'{cdl}: MOS line {name}: ng={ng} m={mult}')
+        lines.append((name.upper(), (model.lower(), l.lower(), g, b, frozenset((d, s_))), ng * mult))
+    return {name: sum(f for _, k2, f in lines if k2 == key) for name, key, _ in lines}
+
+
+def compare_report(lvsdb, fingers=None):
+    """Every pair that is not a Match, pin pairs whose names differ, and size disagreements
+    (with `fingers`, cdl_fingers() of the netlist, also each MOS's finger count)."""
     lvs = db.LayoutVsSchematic()
     lvs.read(str(lvsdb))
     x = lvs.xref()
@@ -64,6 +97,11 @@ def compare_report(lvsdb):
                     bad.append(f'pin layout={name(a)} schematic={name(b)}: names differ')
                 elif kind == 'devices':
                     cls = a.device_class().name.lower()
+                    if fingers is not None and cls.startswith(('sg13_lv_', 'sg13_hv_')):
+                        nl = 1 + len(list(a.each_combined_abstract()))
+                        ns = fingers.get(name(b).upper())
+                        if ns != nl:
+                            sizes.append(f'{cls} {name(a)}/{name(b)} fingers: layout {nl} schematic {ns}')
                     for pre, params in SIZES.items():
                         if cls.startswith(pre):
                             for q in params:
@@ -141,7 +179,7 @@ def run(gds, cdl, top, run_dir, ports):
     if rc != 0 or status is None or not lvsdb.is_file() or matched == mismatch_line:
         fail(f'run_lvs.py gave no verdict (rc={rc}, status={status}, match line {matched}, '
              f'mismatch line {mismatch_line}); see {run_dir / "run_lvs.out"}')
-    bad, sizes, n = compare_report(lvsdb)
+    bad, sizes, n = compare_report(lvsdb, cdl_fingers(cdl))
     order = port_order(cdl, top, ports)
     boxes, tubs = tub_ties(gds, top)
     ok = status == 'PASS' and matched and not bad and not sizes and not order and not tubs
