@@ -3,6 +3,7 @@ extraction, the extracted bench and the spec check with the figures side by side
 fed a removed or garbled input, which must fail."""
 import json
 import shutil
+from pathlib import Path
 
 import pytest
 
@@ -62,13 +63,21 @@ def fault_dir(request):
 
 @pytest.fixture
 def damaged(fault_dir, bench_schematic, bench_extracted, layout):
-    """Copies of the schematic report and raw file that a test may damage."""
-    tmp_path = fault_dir
-    rep = tmp_path / "results.json"
-    shutil.copy(BUILD / "bench" / "schematic" / "typical" / "results.json", rep)
-    raw = tmp_path / "out.raw"
-    shutil.copy(BUILD / "sim" / "bench" / "schematic" / "typical" / "prbs" / "out.raw", raw)
-    return rep, raw
+    """A copy of the schematic bench run (its report and its run folder) that a test may damage;
+    the copied report names the copied folders. Returns (report, PRBS raw file) of the copy."""
+    run = BUILD / "sim" / "bench" / "schematic" / "typical"
+    shutil.copytree(run, fault_dir / "run")
+    d = json.loads((BUILD / "bench" / "schematic" / "typical" / "results.json").read_text())
+    d["run"]["folders"] = [str(fault_dir / "run" / Path(f).name) for f in d["run"]["folders"]]
+    rep = fault_dir / "results.json"
+    rep.write_text(json.dumps(d))
+    return rep, fault_dir / "run" / "prbs" / "out.raw"
+
+
+def test_the_copied_run_passes_the_check(damaged):
+    rep, raw = damaged
+    p = make("check", f"REPORT={rep}", f"RAW={raw}")
+    assert "FAIL: schematic" not in p.stdout, p.stdout
 
 
 def test_check_judges_the_raw_files_not_the_reports_word(damaged):
@@ -80,7 +89,7 @@ def test_check_judges_the_raw_files_not_the_reports_word(damaged):
     true = d["figures"]["eye_vertical"]
     d["figures"]["eye_vertical"] = d["independent"]["eye_vertical"] = lim - 1e-4
     rep.write_text(json.dumps(d))
-    p = make("check", f"REPORT={rep}")
+    p = make("check", f"REPORT={rep}", f"RAW={raw}")
     assert p.returncode != 0 and "schematic: eye_vertical in the report" in p.stdout
     row = next(ln for ln in p.stdout.splitlines() if ln.startswith("eye_vertical "))
     assert f"{true * 1e3:.4g} mV" in row, row

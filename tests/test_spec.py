@@ -49,6 +49,8 @@ def test_the_specification_loads():
     s = specmod.load()
     assert s.block == "ls_b"
     assert s.ports == ("vip", "vim", "vop", "vom", "vdd", "vddh", "vss")
+    # both outputs are judged: vop carries the data, vom its complement
+    assert s.outputs == {"vop": False, "vom": True}
     assert set(s.rows) == set(BRIEF)
     # an unchanged dump of the file loads to the same figures: the variants below differ only in
     # their one mutation
@@ -67,6 +69,23 @@ def _set(rid, key, value):
 
 def _port_dir(d):
     d["interface"]["ports"][2]["dir"] = "out"
+
+
+def _port(i, **kw):
+    def f(d):
+        p = d["interface"]["ports"][i]
+        for k, v in kw.items():
+            if v is None:
+                p.pop(k, None)
+            else:
+                p[k] = v
+    return f
+
+
+def _no_outputs(d):
+    for p in d["interface"]["ports"]:
+        if p["dir"] == "output":
+            p["dir"], _ = "input", p.pop("carries")
 
 
 def _unknown_row(d):
@@ -103,6 +122,11 @@ MALFORMED = [
     ("neither min nor max", lambda d: row_of(d, "energy").pop("max"), r"row 'energy': needs exactly one"),
     ("row given twice", _twice, r"row 'area': given twice"),
     ("bad port direction", _port_dir, r"interface: port .*'vop'.*'out'"),
+    ("output without what it carries", _port(3, carries=None), r"output 'vom' needs 'carries'"),
+    ("output carrying something unknown", _port(2, carries="inverse"), r"output 'vop' needs 'carries'"),
+    ("input naming what it carries", _port(0, carries="data"), r"port 'vip' is not an output"),
+    ("unknown port key", _port(1, polarity="+"), r"interface port 'vim': unknown key\(s\) polarity"),
+    ("no output", _no_outputs, r"no output port"),
     ("corner missing a key", _corner_key, r"corner 'typical': needs"),
     ("check of an unknown corner", _check_corner, r"checks: .*'slow'"),
     ("condition of the wrong dimension", _condition_unit, r"conditions vdd: '1.2 uA' is a current"),

@@ -23,8 +23,12 @@ make test    # the tests: every gate on the real design, every planted fault, th
 Both need `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`, and ngspice, KLayout, git,
 make and patch on `PATH` (`make env` names anything missing). The Makefile sets `PDK=ihp-sg13g2`
 itself. It makes the Python venv `.venv` from `requirements.txt` and, for extraction, `.venv-pex`
-with klayout-pex on Python 3.12 (pyenv's, or a `python3.12` on PATH); pip's and uv's caches go to
-`build/cache`, so an empty HOME stays empty. `.ci/run` checks the tools by name and runs `make test`.
+with klayout-pex on Python 3.12 (pyenv's, or a `python3.12` on PATH). The tools' per-user files go
+to `build/cache` (the Makefile exports pip's and uv's cache folders, `MPLCONFIGDIR` for matplotlib's
+font cache, the XDG folders, and `RUSTUP_HOME` for the settings file that the rustup proxy writes
+when pip probes `rustc --version`), so HOME is left as it was: `.ci/run` lists HOME before and after
+`make test` and fails on anything new there. `.ci/run` checks the tools by name, checks that each
+case under `../shared/cases/` has an identical copy in `tests/fixtures/cases/`, and runs `make test`.
 
 What `make` writes, step by step (`make help` lists the targets):
 
@@ -67,10 +71,25 @@ are copies of the runs' `eye.png`, same commit as the table):
 
 ![schematic eye](docs/img/eye_schematic_typical.png) ![extracted eye](docs/img/eye_extracted_typical.png)
 
-Every figure is measured twice: in Python from the raw file and by ngspice's own `meas` in the same
-run; the check fails if the two disagree beyond a tolerance far under a factor of 2, and fails if a
-report does not match the raw file it names. The layout is DRC clean on the kit's full deck (density
-off: there is no tile yet) and LVS clean against the netlist.
+Every row the design brief states for "the output" (rate, both eyes, DC level) is judged on each
+output of the block, vop against the sent bits and vom against their complement (the
+specification's interface says which output carries which); the row's figure is the worse output,
+named beside it. Every figure is measured twice: in Python from the raw files and by ngspice's own
+`meas` in the same run; the check fails if the two disagree beyond a tolerance far under a factor
+of 2. The check does not take a report's word: it re-makes every judged figure from the run's raw
+files with the bench's own code (each output's eye and level and the energy from the PRBS raw file,
+the overstress from the same file and the devices of the DUT that its deck ran, the static current
+from the two operating points), under the conditions of the specification (mid-level 1.5 Vdd, rate,
+bits, Vdd), and fails where the report differs; it also fails unless the run is those conditions
+(the raw file's rails and input edges, the deck's corner sections and temperature), the report names
+the folders that were read, and its commit is the one each raw file carries in its title. The table
+prints the re-made figures, and each run's folder and commit as the raw files give them.
+
+The layout is DRC clean on the kit's full deck (density off: there is no tile yet) and LVS clean
+against the netlist: pins, devices and nets match, and matched devices agree in size (MOS W and L,
+cap_cmim w and l, isolbox a and p) and in MOS finger count. The kit's deck merges a layout's fingers
+into one device and compares W x m and L only, so the LVS gate counts fingers itself: the merged
+layout device's parts against ng x m of the netlist lines in parallel with it.
 
 ## Layout of the repository
 
