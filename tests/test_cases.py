@@ -61,10 +61,47 @@ def test_vom_eye_case_fails_the_check_naming_the_output(vom_eye_runs, stem, benc
 
 # ---- c-lvs-fingers: a netlist whose finger count differs from the layout's fails LVS
 
+def case_cdl(layout, name):
+    """A copy of the kit-LVS netlist with the case's patch. The patches were written against the
+    netlist of commit 2f7db39; where the sizing has moved on since (a line the patch removes is no
+    longer there), the patch's own change is made on the device's current line instead: each
+    parameter that its '+' line sets to another value than its '-' line gets the '+' value (the
+    case's intent, a finger count that is not the layout's). That line must then differ."""
+    import re
+    import shutil
+    from test_gates import OUT
+    patch = CASES / "c-lvs-fingers" / f"{name}.patch"
+    text = patch.read_text()
+    assert text.startswith("DELIBERATE TEST BUG")
+    OUT.mkdir(parents=True, exist_ok=True)
+    dst = OUT / f"case-{name}.cdl"
+    shutil.copy(layout["cdl"], dst)
+    p = subprocess.run(["patch", "--no-backup-if-mismatch", "-s", str(dst)], stdin=patch.open(),
+                       capture_output=True, text=True)
+    if p.returncode == 0:
+        assert dst.read_text() != layout["cdl"].read_text()
+        return dst
+    shutil.copy(layout["cdl"], dst)
+    old = next(ln[1:] for ln in text.splitlines() if ln.startswith("-M"))
+    new = next(ln[1:] for ln in text.splitlines() if ln.startswith("+M"))
+    pa, pb = (dict(re.findall(r"(\w+)=(\S+)", x)) for x in (old, new))
+    change = {k: v for k, v in pb.items() if pa.get(k) != v}
+    device = old.split()[0]
+    lines = dst.read_text().splitlines(keepends=True)
+    i = next(j for j, ln in enumerate(lines) if ln.split()[:1] == [device])
+    line = lines[i]
+    for k, v in change.items():
+        line = re.sub(rf"\b{k}=\S+", f"{k}={v}", line)
+    assert change and line != lines[i], f"{name}: the case's change {change} leaves {lines[i]!r} as it is"
+    lines[i] = line
+    dst.write_text("".join(lines))
+    return dst
+
+
 @pytest.mark.parametrize("patch,device", [("i1p_ng5_to_4", "I1P"), ("i4p_ng1_to_2", "I4P")])
 def test_lvs_fingers_case_fails_naming_the_device(layout, patch, device):
-    from test_gates import cdl_fault, lvs
-    cdl = cdl_fault(layout, patch, CASES / "c-lvs-fingers")
+    from test_gates import lvs
+    cdl = case_cdl(layout, patch)
     p, s = lvs(layout["gds"], cdl)
     assert p.returncode != 0 and s["verdict"] == "FAIL", s
     assert any(f"/{device} fingers:" in x for x in s["size_mismatches"]), s
