@@ -87,14 +87,21 @@ class Layout:
         gx1, gx2 = max(gn[0], gp[0]), min(gn[2], gp[2])
         h.box('Metal1', gx1, gn[1], gx2, gp[3])
         h.box('GatPoly', gx1 - 0.01, gn[1], gx2 + 0.01, gp[3])       # Gat.b: the two straps are closer than 0.18
+        d_n = list(range(1, len(mn.strips), 2))
+        d_p = list(range(1, len(mp.strips), 2))
+        # the column rises beside M4's source and tap bar (ISO2's Activ starts 1.65 inside the box):
+        # the drain strip nearest that point, so that a wider I1 keeps it clear of M4's vdd drop
+        x_tap = self.x_iso + 1.65 + 0.65
+        x_col = min((mp.sx(i) for i in d_p), key=lambda x: (abs(x - x_tap), x))
+        # the input column in the middle of the straps, or beside the n1/n2 column (M3.b) where a
+        # wide I1 brings the middle within 0.65 of it
         x_inp, y_inp = sn((gx1 + gx2) / 2), sn((gn[1] + gp[3]) / 2)
+        if abs(x_inp - x_col) < 0.65:
+            x_inp = sn(x_col - 0.65) if x_col - 0.65 >= gx1 + 0.20 else sn(x_col + 0.65)
         h.stack(x_inp, y_inp, 'Metal1', 'Metal3')
         h.vline('Metal3', x_inp, Y_VSS[0] + 0.15, y_inp)
         self.pin(h, 'Metal3', inp, x_inp - 0.15, Y_VSS[0], x_inp + 0.15, Y_VSS[0] + 0.50)
         # the drains: Metal2 bars joined by the n1/n2 column (Metal3), which rises into the isolbox
-        d_n = list(range(1, len(mn.strips), 2))
-        d_p = list(range(1, len(mp.strips), 2))
-        x_col = mp.sx(d_p[len(d_p) // 2])
         for dev, idx in ((mn, d_n), (mp, d_p)):
             yb = sn((dev.y0 + dev.y1) / 2)
             for i in idx:
@@ -231,7 +238,10 @@ class Layout:
         # top plate: a TopMetal1 tab from the plate over a TopVia1 on its own Metal5 pad
         y_t = self.y_cap_link[side]
         x_v = sn(x_m5 - 0.90)
-        h.box('TopMetal1', x_v - 0.82, y_t - 0.82, x_m5 + rim + 0.50, y_t + 0.82)
+        # the tab overlaps the plate's TopMetal1, whose inset from the MIM edge depends on the size
+        # (0.25 to 0.51 um: the PCell fits its TopVia1 array); ending short of it leaves a TM1.b notch
+        tm = cell.dbbox_per_layer(self.k.li['TopMetal1'])
+        h.box('TopMetal1', x_v - 0.82, y_t - 0.82, x_m5 + rim + max(0.50, sn(tm.left + 0.20)), y_t + 0.82)
         h.box('TopVia1', x_v - 0.21, y_t - 0.21, x_v + 0.21, y_t + 0.21)
         h.stack(x_v, y_t, 'Metal4', 'Metal5', w=0.62, h=0.62)
         h.hline('Metal4', y_t, X_SPINE, x_v)

@@ -41,6 +41,9 @@ TEMPLATES = ROOT / "benches" / "templates"
 OUT = ROOT / "build" / "bench"
 SEED = 1          # ngspice setseed: fixed, so a later mismatch corner repeats to the digit
 TAIL = 4          # bits after the pattern: the last pattern bits must reach the output
+# a rail current at an operating point above which the solution is the isolbox model's false one
+# (measured: mA into the top rail), fifty times the static row's 20 uA limit
+FALSE_OP = 1e-3
 # the predriver's second inverter, as in the hand-made bench: 3 x 2 um NMOS in 2 fingers,
 # 3 x 5.2 um PMOS in 6 fingers
 PRE2 = dict(wn2="6", ngn2=2, wp2="15.6", ngp2=6)
@@ -306,7 +309,15 @@ def op_rails(plan: Conditions, raw: ngspice.Raw, vip_high: bool) -> dict:
     vop, vom = float(raw["v(vop)"][0]), float(raw["v(vom)"][0])
     measure.latch_state(vop, vom, vip_high, plan.vth)
     # ngspice's source current flows into its + terminal: the current delivered is -i
-    return {"vdd": -float(raw["i(vdd)"][0]), "vddh": -float(raw["i(vddh)"][0])}
+    rails = {"vdd": -float(raw["i(vdd)"][0]), "vddh": -float(raw["i(vddh)"][0])}
+    # the isolbox model has a false DC solution with n1/n2 below ground and mA in the top rail (the
+    # toolchain notes): a solution that is not the circuit's never becomes a figure
+    bad = {r: i for r, i in rails.items() if abs(i) > FALSE_OP}
+    if bad:
+        raise measure.MeasureError(f"operating point with vip {'high' if vip_high else 'low'}: "
+                                   + ", ".join(f"{r} carries {i * 1e3:.3g} mA" for r, i in bad.items())
+                                   + f" (over {FALSE_OP * 1e3:g} mA): a false DC solution, not the circuit's")
+    return rails
 
 
 def _statics(plan: Plan, label: str):

@@ -1062,3 +1062,17 @@ def test_nan_never_passes_a_row():
         v[KEYS[0]][rid] = math.nan
         _, f = check.judge(SPEC, v, NO_UNMET)
         assert len(f) == 1 and f[0].startswith(rid), rid
+
+
+@pytest.mark.parametrize("ma,stops", [(1.001, True), (0.999, False)], ids=["past", "inside"])
+def test_an_operating_point_with_ma_in_a_rail_stops_the_bench(tmp_path, ma, stops):
+    """The isolbox model's false DC solution (mA into the top rail) must never become a figure:
+    just over 1 mA the bench stops with its cause; just under, the figure is made (and fails the
+    static row by itself)."""
+    states = {"vip_high": (9e-6, 4e-6), "vip_low": (7e-6, ma * 1e-3)}
+    if stops:
+        with pytest.raises(measure.MeasureError, match="vddh carries 1 mA .* a false DC solution"):
+            synthetic_schematic(tmp_path, states=states)
+    else:
+        res = synthetic_schematic(tmp_path, states=states)[2]
+        assert res["figures"]["static_current"] == pytest.approx(7e-6 + ma * 1e-3)

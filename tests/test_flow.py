@@ -35,7 +35,13 @@ def test_lvs_matches_with_ports_and_tubs(layout):
 
 
 def test_extraction_keeps_every_device(extracted):
-    assert extracted["devices"] == {"sg13_lv_nmos": 10, "sg13_lv_pmos": 12, "cap_cmim": 2, "isolbox": 3}
+    # every finger of the drawn devices, as the kpex CDL lists them (one line per finger)
+    from nss import netlist
+    per = {}
+    for d in netlist.devices(netlist.render("pex")):
+        per[d["model"]] = per.get(d["model"], 0) + 1
+    assert per == {"sg13_lv_nmos": 14, "sg13_lv_pmos": 22}, per
+    assert extracted["devices"] == per | {"cap_cmim": 2, "isolbox": 3}
     assert len(extracted["tubs_tied"]) == 3
     assert extracted["resistors"] > 100 and extracted["capacitors"] > 100
 

@@ -151,7 +151,10 @@ def test_the_lvs_cdl_puts_each_tub_on_its_own_net():
 def test_devices_reads_every_mode():
     for mode in netlist.MODES:
         devs = netlist.devices(TEXT[mode])
-        n = {"spice": 12, "lvs": 12, "pex": 12 - 4 + 2 * 2 + 2 * 5}[mode]
+        sz = netlist.load_sizing()
+        fingers = 2 * (sz["i1"]["ngn"] + sz["i1"]["ngp"] + sz["latch"]["ngn"] + sz["latch"]["ngp"]) + 4
+        # one line per device, except the kpex CDL: one line per finger
+        n = {"spice": 12, "lvs": 12, "pex": fingers}[mode]
         assert len(devs) == n, mode
         assert all(d["model"] in ("sg13_lv_nmos", "sg13_lv_pmos") for d in devs)
 
