@@ -128,6 +128,8 @@ class Plan(Conditions):
                              f"specification's interface {list(spec.ports)}: the bench connects by position")
         self.top = {p: ("0" if p == "vss" else p) for p in spec.ports}
         self.devices = devices
+        # the commit of the run, taken once: every deck's title and the report carry the same one
+        self.commit = commit()
         nets = sorted({d[x] for d in devices for x in "dgsb"})
         self.nets = nets
         self.dut_text = dut_text
@@ -170,7 +172,7 @@ DUT_BEGIN, DUT_END = "* ---- the block under test, inline ----", "* ---- end of 
 
 def _common(plan: Plan, title: str) -> dict:
     c = plan.c
-    return dict(title=f"{title} (commit {commit()})", dut_begin=DUT_BEGIN, dut_end=DUT_END, corner=dict(name=c["name"], mos_lv=c["mos_lv"], cap=c["cap"], dio=c["dio"],
+    return dict(title=f"{title} (commit {plan.commit})", dut_begin=DUT_BEGIN, dut_end=DUT_END, corner=dict(name=c["name"], mos_lv=c["mos_lv"], cap=c["cap"], dio=c["dio"],
                                          temp=_g(c["temp"])),
                 v={k: _g(x) for k, x in plan.v.items()}, dut=plan.dut_text.strip(), block=plan.spec.block,
                 dut_nets=[plan.top[p] for p in plan.spec.ports], seed=SEED, saved=plan.saved(),
@@ -469,7 +471,7 @@ def run_bench(dut_text: str, devices: list[dict], corner: str = "typical", label
             dcd_vip=dcd_vip, latency_vip=ei["latency"], energy_per_pin=en["pins"], window=list(win),
             static_per_state=static["per_state"], static_state=static["state"],
             static_levels=levels, independent_static_per_state=static_ind, **ind_detail),
-        run=dict(command="ngspice -b deck.cir", commit=commit(), folders=[rel(ngspice.SIM / sim / x) for x in
+        run=dict(command="ngspice -b deck.cir", commit=plan.commit, folders=[rel(ngspice.SIM / sim / x) for x in
                                                          ("op_vip_high", "op_vip_low", "prbs", "post")],
                  netlist=label, corner=corner, seed=SEED, max_step=spec.max_step, stop=plan.stop,
                  ui=plan.ui, t0=plan.t0, vth=plan.vth, bits=spec.bits, lead_bits=spec.lead_bits,

@@ -9,9 +9,11 @@ the design brief's table for B at typical and the brief's two further checks); w
 not met yet is the unmet list, `spec/unmet.yaml`, printed by every check and at the end of CI.
 
 This is the first path through the project (issue 11): specification, netlist, bench, spec check,
-layout, DRC, LVS, extraction and the post-layout check, for B in a first sizing at typical. Rivals A
-and C, corners, Monte Carlo, the other benches, the Verilog stimulus, the output stage's layout and
-the IP views are later issues; each stands on the unmet list until it is built.
+layout, DRC, LVS, extraction and the post-layout check, for B at typical, in a second sizing since
+the rows stated for "the output" are judged on both outputs (issue 19; how it was reached:
+`docs/reports/sizing_B_outputs.md`). Rivals A and C, corners, Monte Carlo, the other benches, the
+Verilog stimulus, the output stage's layout and the IP views are later issues; each stands on the
+unmet list until it is built.
 
 ## Two commands do all set-up
 
@@ -48,26 +50,26 @@ goes through the same gate (the tests do exactly that).
 
 ## The spec check (schematic and extracted, side by side)
 
-`make` (the whole path, 2 min 49 s on this machine) at commit 1117cc9 plus the uncommitted work
-that the next commit holds (the layout's boundary; the area row from `make layout check` after it),
-2026-12-17. The commit of each run is in its report and in the check's output:
+`make` (the whole path, 3 min 40 s on this machine) at commit 4d68aeb, 2026-12-17. The commit of
+each run is in its raw files' titles and in the check's output. A row stated for "the output" gives
+the worse output, named:
 
 | row | limit | schematic | extracted |
 |---|---|---|---|
-| data rate | min 10 Gb/s | 10 Gb/s, 0 bit errors | 10 Gb/s, 0 bit errors |
-| vertical eye | min 0.8 Vdd (960 mV) | 1084 mV | 986 mV |
-| horizontal eye | min 0.6 UI | 0.961 UI | 0.890 UI |
-| shifter energy | max 0.3 pJ/bit | 45.0 fJ/bit | 56.7 fJ/bit |
-| static current | max 20 uA | 12.7 uA | 12.7 uA |
+| data rate | min 10 Gb/s | 10 Gb/s, 0 bit errors on vop and vom | 10 Gb/s, 0 bit errors on vop and vom |
+| vertical eye | min 0.8 Vdd (960 mV) | 1116 mV at vop (vom 1120 mV) | 1065 mV at vop (vom 1072 mV) |
+| horizontal eye | min 0.6 UI | 0.944 UI at vom (vop 0.959 UI) | 0.902 UI at vom (vop 0.902 UI) |
+| shifter energy | max 0.3 pJ/bit | 60.2 fJ/bit | 80.2 fJ/bit |
+| static current | max 20 uA | 12.9 uA | 12.8 uA |
 | DCD over 40 Monte Carlo runs | max 5 %UI | not built | not built |
-| area | max 5000 um2 | 1724 um2 (the layout's prBoundary, 74.3 x 23.2 um) | 1724 um2 |
-| sg13_lv terminal pairs | max 1.32 V | 1.306 V (I3N gate-drain) | 1.307 V |
-| output mean vs 3Vdd/2 | max 5 % | 2.55 % | 3.58 % |
+| area | max 5000 um2 | 3195 um2 (the layout's prBoundary, 96.2 x 33.2 um) | 3195 um2 |
+| sg13_lv terminal pairs | max 1.32 V | 1.294 V (I3N gate-drain) | 1.300 V (I3N gate-drain) |
+| output mean vs 3Vdd/2 | max 5 % | 1.66 % at vop (vom 1.56 %) | 2.74 % at vop (vom 2.12 %) |
 
 ![ls_b layout](docs/img/ls_b_layout.png)
 
-Eyes of vop at 10 Gb/s, typical, schematic and extracted (`make bench`, `make post`; the pictures
-are copies of the runs' `eye.png`, same commit as the table):
+Eyes of vop and vom at 10 Gb/s, typical, schematic and extracted (`make bench`, `make post`; the
+pictures are copies of the runs' `eye.png`, same commit as the table):
 
 ![schematic eye](docs/img/eye_schematic_typical.png) ![extracted eye](docs/img/eye_extracted_typical.png)
 
@@ -128,8 +130,16 @@ sections; `nss/ngspice.py` runs ngspice and reads its raw files itself). Tools: 
   vop and an identical one on vom, and the 50 fF modulator load are bench elements (`spec.yaml`,
   `load`), not part of the block. The overstress row holds the block's devices; the output stage's
   own devices are held when it becomes a block (on the unmet list).
-* **Margins.** After extraction the vertical eye has 26 mV of margin and the overstress row 13 mV
-  (I3N's gate-drain pair as vop overshoots 2.4 V at its edges); neither is checked at a corner yet.
+* **Margins.** After extraction the vertical eye has 105 mV of margin (vop; vom 112 mV) and the
+  overstress row 20 mV (I3N's gate-drain pair, vom - vop, at the first edge after a long run);
+  neither is checked at a corner yet. The first sizing's vom missed the vertical eye after
+  extraction (953.2 mV) while the check judged vop alone; the figures of both sizings are in
+  `docs/reports/sizing_B_outputs.md`.
+* **Cases from issues.** `../shared/cases/` holds inputs that issues filed (c-vom-eye, c-report-edit,
+  c-lvs-fingers); their copies in `tests/fixtures/cases/` run in `tests/test_cases.py`, and `.ci/run`
+  fails unless each copy equals the shared one. The c-lvs-fingers patches were written against the
+  first sizing's netlist: where a line they change has moved on (I1P is now 20 um in 10 fingers),
+  the test makes the patch's own change (its ng) on the device's current line.
 * **Time.** `../shared/tools/ci-local --ref spine` (a fresh clone, empty HOME, pinned to two cores)
   on commit a594c4a: green in 435 s, venvs included; pytest 363 s for 340 tests. The heavy parts:
   four KLayout DRC runs of about 30 s, nine LVS runs of about 8 s, one extraction of about 30 s, the
