@@ -5,14 +5,23 @@ usage: python -m nss.check [--report NETLIST=results.json ...] [--raw NETLIST=ou
        python -m nss.check --unmet-only          print the unmet list and nothing else
 
 For each netlist and corner that the specification's `checks` names (schematic and extracted, at
-typical), the check reads the bench's report (results.json) and the PRBS run's raw file, and:
-  1. fails on a missing or garbled report or raw file, a missing figure or one that is not a number;
-  2. re-measures every output's eye, bit errors and DC level (each output against the bits it
-     carries, under the specification's conditions), the rows they make and the energy from the
-     raw file, and fails unless the report says the same (a report must belong to its run);
-  3. fails unless each figure agrees with ngspice's own measure of it (the report's 'independent'
+typical), the check reads the bench's report (results.json) and the run it came from: the PRBS raw
+file given (<run>/prbs/out.raw), its deck beside it, and the two operating points' raw files in
+<run>/op_vip_high and <run>/op_vip_low. It:
+  1. fails on a missing or garbled report, raw file or deck, a missing figure or one that is not a
+     number;
+  2. re-makes every judged figure from the raw files with the bench's own code, under the
+     specification's conditions (never the report's): every output's eye, bit errors and DC level
+     (each output against the bits it carries) and the rows they make, the energy, the overstress
+     (the devices of the DUT that the deck ran), the static current (the operating points); and
+     fails unless the report says the same (a report must belong to its run);
+  3. fails unless the run is the specification's (the report's stated timing and levels, the raw
+     file's rails and input edges, the deck's corner sections and temperature), the report names
+     the folders read, and its commit is the one each raw file carries in its title;
+  4. fails unless each figure agrees with ngspice's own measure of it (the report's 'independent'
      part) within AGREE: tight enough to catch a factor of 2, a swapped edge or sense, min for max;
-  4. judges each row against its limit: value, margin, pass or fail, and the run that made it.
+  5. judges each re-made figure against its limit: value, margin, pass or fail, and the run that
+     made it (its folder and commit as the raw files give them).
 The rows the design brief states for 'the output' (rate, both eyes, DC level) are judged on every
 output of the block, the worst output being the row's figure and named in the verdict.
 The area row is the layout's prBoundary. A row that misses fails the check unless the unmet list
@@ -29,7 +38,6 @@ import re
 import sys
 from pathlib import Path
 
-
 import numpy as np
 
 from nss import bench, measure, ngspice
@@ -42,10 +50,12 @@ GDS = ROOT / "build" / "layout" / "ls_b.gds"
 OUT = ROOT / "build" / "check"
 BENCH_FIGURES = ("data_rate", "eye_vertical", "eye_horizontal", "energy", "static_current",
                  "overstress", "dc_level")
-# (absolute, relative) agreement allowed between a figure and ngspice's own measure of it
+# (absolute, relative) agreement allowed between a figure and ngspice's own measure of it. The DC
+# level's 1e-4 is five times the largest disagreement seen (2e-5), and under the dc_level^2 by
+# which a ratio taken to the mean instead of the mid-level differs (2.4e-4 at 1.56 %)
 AGREE = {"data_rate": (0.0, 0.0), "eye_vertical": (2e-3, 0.0), "eye_horizontal": (2e-3, 0.0),
          "energy": (0.0, 5e-3), "static_current": (0.0, 5e-3), "overstress": (2e-3, 0.0),
-         "dc_level": (5e-4, 0.0)}
+         "dc_level": (1e-4, 0.0)}
 # the floor under which a re-measured figure counts as the report's own (same code, same data)
 SAME = {"data_rate": 0.0, "eye_vertical": 1e-9, "eye_horizontal": 1e-9, "energy": 1e-24, "dc_level": 1e-9,
         "overstress": 1e-9, "static_current": 1e-15}

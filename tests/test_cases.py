@@ -116,7 +116,7 @@ NAMES = {"overstress_both": r"schematic: overstress in the report \(1\.1\) is no
          "static_halved": r"schematic: static_current in the report .* is not what its raw files give",
          "commit_other": r"schematic: the report's commit 0123456789abcdef0123456789abcdef01234567 is not the commit of its run",
          "folders_other": r"schematic: the report names the run folders \['build/sim/bench/other/",
-         "mid_level_moved": r"schematic: the report's run\.vth = 1\.75\d* is not the specification's 1\.8"}
+         "mid_level_moved": r"schematic: the report's run\.vth = 1\.\d+ is not the specification's 1\.8"}
 
 
 def _path_set(d, dotted, value):
