@@ -40,6 +40,7 @@ ROOT = Path(__file__).resolve().parent.parent
 TEMPLATES = ROOT / "benches" / "templates"
 OUT = ROOT / "build" / "bench"
 SEED = 1          # ngspice setseed: fixed, so a later mismatch corner repeats to the digit
+COMMAND = "ngspice -b deck.cir"     # how nss/ngspice.py runs every deck, in the deck's folder
 TAIL = 4          # bits after the pattern: the last pattern bits must reach the output
 # a rail current at an operating point above which the solution is the isolbox model's false one
 # (measured: mA into the top rail), fifty times the static row's 20 uA limit
@@ -471,7 +472,7 @@ def run_bench(dut_text: str, devices: list[dict], corner: str = "typical", label
             dcd_vip=dcd_vip, latency_vip=ei["latency"], energy_per_pin=en["pins"], window=list(win),
             static_per_state=static["per_state"], static_state=static["state"],
             static_levels=levels, independent_static_per_state=static_ind, **ind_detail),
-        run=dict(command="ngspice -b deck.cir", commit=plan.commit, folders=[rel(ngspice.SIM / sim / x) for x in
+        run=dict(command=COMMAND, commit=plan.commit, folders=[rel(ngspice.SIM / sim / x) for x in
                                                          ("op_vip_high", "op_vip_low", "prbs", "post")],
                  netlist=label, corner=corner, seed=SEED, max_step=spec.max_step, stop=plan.stop,
                  ui=plan.ui, t0=plan.t0, vth=plan.vth, bits=spec.bits, lead_bits=spec.lead_bits,

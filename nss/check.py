@@ -206,6 +206,25 @@ def condition_problems(netlist: str, rep: dict, cond, run: dict) -> list[str]:
         if abs(float(r[k]) - v) > 1e-9 * abs(v):
             out.append(f"{netlist}: the report's run.{k} = {float(r[k]):.6g} is not the specification's {v:.6g} "
                        f"(the conditions come from the specification)")
+    for k, v in (("command", bench.COMMAND), ("seed", bench.SEED)):
+        if r.get(k) != v:
+            out.append(f"{netlist}: the report's run.{k} = {r.get(k)!r} is not the bench's {v!r}")
+    for k, v in (("max_step", cond.spec.max_step), ("stop", cond.stop)):
+        if abs(float(r[k]) - v) > 1e-9 * v:
+            out.append(f"{netlist}: the report's run.{k} = {float(r[k]):.6g} is not the specification's {v:.6g}")
+    # the transient the deck ran: its step, stop and seed are the specification's and the bench's
+    m = re.search(r"(?m)^tran\s+(\S+)\s+(\S+)", run["deck"])
+    seed = re.findall(r"(?m)^setseed\s+(\S+)", run["deck"])
+    if not m or abs(float(m.group(1)) - cond.spec.max_step) > 1e-9 * cond.spec.max_step \
+            or abs(float(m.group(2)) - cond.stop) > 1e-9 * cond.stop or seed != [str(bench.SEED)]:
+        out.append(f"{netlist}: the deck's transient ({m.group(0) if m else 'none'}, setseed {seed}) is not "
+                   f"the specification's step {cond.spec.max_step:g} s and stop {cond.stop:g} s with seed {bench.SEED}")
+    if netlist == "schematic":
+        # a schematic run is of the schematic that the template renders now, not a stale or foreign one
+        from nss import netlist as netmod
+        if bench.dut_of_deck(run["deck"]).strip() != netmod.render("spice").strip():
+            out.append(f"{netlist}: the DUT that its deck ran is not the schematic that nss/netlist.py renders "
+                       f"now (a run of an older sizing, or of another netlist)")
     raw = run["raw"]
     for rail in ("vdd", "vddh"):
         dev = float(np.max(np.abs(raw[f"v({rail})"] - cond.v[rail])))

@@ -587,13 +587,6 @@ def test_the_check_passes_on_the_bench_run(inputs, capsys):
     assert written["failures"] == [] and len(written["rows"]) == len(SPEC.rows) * len(SPEC.checks)
 
 
-def unmet_without(i, rid, name):
-    """The inputs' unmet list without an entry for (rid, name): the row must be judged bare."""
-    d = yaml.safe_load(Path(i["unmet"]).read_text())
-    d["rows"] = [e for e in d["rows"] or [] if (e["row"], e["netlist"]) != (rid, name)]
-    write_yaml(Path(i["unmet"]), d)
-
-
 def synthetic_schematic(tmp_path, states=None, **knobs):
     """A synthetic schematic bench run in tmp_path with FakeSpice's knobs: (report, raw, result)."""
     text = netlist.render("spice")
@@ -721,6 +714,10 @@ BINDINGS = [
     ("bits", _set_run("bits", 63), r"run\.bits = 63 is not the specification's 127"),
     ("lead bits", _set_run("lead_bits", 4), r"run\.lead_bits = 4 is not"),
     ("tail bits", _set_run("tail_bits", 9), r"run\.tail_bits = 9 is not"),
+    ("command", _set_run("command", "ngspice -b other.cir"), r"run\.command = 'ngspice -b other\.cir' is not the bench's"),
+    ("seed", _set_run("seed", 7), r"run\.seed = 7 is not the bench's 1"),
+    ("step", _scale_run("max_step", 5), r"run\.max_step = 5e-12 is not the specification's 1e-12"),
+    ("stop", _scale_run("stop", 0.9), r"run\.stop = .* is not the specification's"),
     ("vom height", _output_figure("vom", "height", 1e-3), r"vom height in the report"),
     ("vop width", _output_figure("vop", "width", -1e-3), r"vop width in the report"),
     ("vom level", _output_figure("vom", "dc_level", 1e-4), r"vom dc_level in the report"),
@@ -768,6 +765,8 @@ RUN_DAMAGES = [
     ("corner section", _deck_line(r"^\.lib cornerMOSlv\.lib mos_tt", ".lib cornerMOSlv.lib mos_ss"),
      "the deck's cornerMOSlv section is \\['mos_ss'\\]"),
     ("temperature", _deck_line(r"^\.temp .*$", ".temp 85"), "the deck's temperature is \\['85'\\]"),
+    ("transient step", _deck_line(r"^tran (\S+)", "tran 5e-12"), r"the deck's transient \(tran 5e-12"),
+    ("seed", _deck_line(r"^setseed 1$", "setseed 2"), r"setseed \['2'\]\) is not the specification's"),
     ("vdd", _raw_vector("v(vdd)", lambda v: v * 0.95), r"v\(vdd\) in the raw file departs"),
     ("vddh", _raw_vector("v(vddh)", lambda v: v + 0.01), r"v\(vddh\) in the raw file departs"),
     ("input late", _raw_vector("v(din)", lambda v: np.roll(v, 1)), r"input v\(din\) is not the specification's pattern"),
@@ -783,6 +782,15 @@ def test_a_run_folder_that_is_not_the_specifications_fails(inputs, capsys, what,
     rc = run_check(inputs)
     out = capsys.readouterr().out
     assert rc == 1 and re.search(rf"FAIL: {name}: .*{match}", out), out
+
+
+def test_a_schematic_run_of_another_dut_fails(inputs, capsys):
+    """A schematic report whose deck ran another DUT (an older sizing, a case's netlist)."""
+    _deck_line(r"^XI1N (.*) w=(\S+)u", lambda m: m.group(0).replace(f"w={m.group(2)}u", "w=1u"))(
+        inputs["raws"]["schematic"].parent.parent)
+    rc = run_check(inputs)
+    out = capsys.readouterr().out
+    assert rc == 1 and "FAIL: schematic: the DUT that its deck ran is not the schematic" in out, out
 
 
 @pytest.mark.parametrize("part,what", [("prbs/deck.cir", "the deck of the PRBS run is missing"),
