@@ -140,7 +140,8 @@ sections; `nss/ngspice.py` runs ngspice and reads its raw files itself). Tools: 
   fails unless each copy equals the shared one. The c-lvs-fingers patches were written against the
   first sizing's netlist: where a line they change has moved on (I1P is now 20 um in 10 fingers),
   the test makes the patch's own change (its ng) on the device's current line.
-* **Time.** `../shared/tools/ci-local --ref spine` (a fresh clone, empty HOME, pinned to two cores)
-  on commit a594c4a: green in 435 s, venvs included; pytest 363 s for 340 tests. The heavy parts:
-  four KLayout DRC runs of about 30 s, nine LVS runs of about 8 s, one extraction of about 30 s, the
-  schematic bench of about 17 s and the extracted one of about 75 s, each run once per session.
+* **Time.** `../shared/tools/ci-local --ref work` (a fresh clone, empty HOME, pinned to two cores)
+  on commit ff1dd11: green in 332 s, venvs included; pytest 282 s for 467 tests. The heavy parts:
+  the KLayout DRC runs (about 20 s each), the LVS runs (about 5 s each, thirteen of them), one
+  extraction of about 20 s, the schematic bench of about 15 s, the extracted one of about 100 s and
+  the two c-vom-eye case benches of about 15 s, each run once per session.
