@@ -41,6 +41,9 @@ TEMPLATES = ROOT / "benches" / "templates"
 OUT = ROOT / "build" / "bench"
 SEED = 1          # ngspice setseed: fixed, so a later mismatch corner repeats to the digit
 COMMAND = "ngspice -b deck.cir"     # how nss/ngspice.py runs every deck, in the deck's folder
+# the folders of one bench run (under build/sim/bench/<name>/<corner>): the two operating points,
+# the PRBS transient and the post pass that measures its raw file again
+RUN_PARTS = ("op_vip_high", "op_vip_low", "prbs", "post")
 TAIL = 4          # bits after the pattern: the last pattern bits must reach the output
 # a rail current at an operating point above which the solution is the isolbox model's false one
 # (measured: mA into the top rail), fifty times the static row's 20 uA limit
@@ -173,8 +176,8 @@ DUT_BEGIN, DUT_END = "* ---- the block under test, inline ----", "* ---- end of 
 
 def _common(plan: Plan, title: str) -> dict:
     c = plan.c
-    return dict(title=f"{title} (commit {plan.commit})", dut_begin=DUT_BEGIN, dut_end=DUT_END, corner=dict(name=c["name"], mos_lv=c["mos_lv"], cap=c["cap"], dio=c["dio"],
-                                         temp=_g(c["temp"])),
+    return dict(title=f"{title} (commit {plan.commit})", dut_begin=DUT_BEGIN, dut_end=DUT_END,
+                corner=dict(name=c["name"], mos_lv=c["mos_lv"], cap=c["cap"], dio=c["dio"], temp=_g(c["temp"])),
                 v={k: _g(x) for k, x in plan.v.items()}, dut=plan.dut_text.strip(), block=plan.spec.block,
                 dut_nets=[plan.top[p] for p in plan.spec.ports], seed=SEED, saved=plan.saved(),
                 **_load(plan.spec))
@@ -472,8 +475,7 @@ def run_bench(dut_text: str, devices: list[dict], corner: str = "typical", label
             dcd_vip=dcd_vip, latency_vip=ei["latency"], energy_per_pin=en["pins"], window=list(win),
             static_per_state=static["per_state"], static_state=static["state"],
             static_levels=levels, independent_static_per_state=static_ind, **ind_detail),
-        run=dict(command=COMMAND, commit=plan.commit, folders=[rel(ngspice.SIM / sim / x) for x in
-                                                         ("op_vip_high", "op_vip_low", "prbs", "post")],
+        run=dict(command=COMMAND, commit=plan.commit, folders=[rel(ngspice.SIM / sim / x) for x in RUN_PARTS],
                  netlist=label, corner=corner, seed=SEED, max_step=spec.max_step, stop=plan.stop,
                  ui=plan.ui, t0=plan.t0, vth=plan.vth, bits=spec.bits, lead_bits=spec.lead_bits,
                  tail_bits=TAIL),

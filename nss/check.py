@@ -16,8 +16,10 @@ file given (<run>/prbs/out.raw), its deck beside it, and the two operating point
      (the devices of the DUT that the deck ran), the static current (the operating points); and
      fails unless the report says the same (a report must belong to its run);
   3. fails unless the run is the specification's (the report's stated timing and levels, the raw
-     file's rails and input edges, the deck's corner sections and temperature), the report names
-     the folders read, and its commit is the one each raw file carries in its title;
+     file's rails and input edges, the deck's corner sections, temperature, step, stop and seed;
+     for the schematic, the DUT that the deck ran is the template's rendering now), the report
+     names the command and folders that ran, and its commit is the one each raw file carries in
+     its title;
   4. fails unless each figure agrees with ngspice's own measure of it (the report's 'independent'
      part) within AGREE: tight enough to catch a factor of 2, a swapped edge or sense, min for max;
   5. judges each re-made figure against its limit: value, margin, pass or fail, and the run that
@@ -48,8 +50,7 @@ ROOT = Path(__file__).resolve().parent.parent
 UNMET = ROOT / "spec" / "unmet.yaml"
 GDS = ROOT / "build" / "layout" / "ls_b.gds"
 OUT = ROOT / "build" / "check"
-BENCH_FIGURES = ("data_rate", "eye_vertical", "eye_horizontal", "energy", "static_current",
-                 "overstress", "dc_level")
+BENCH_FIGURES = bench.FIGURES
 # (absolute, relative) agreement allowed between a figure and ngspice's own measure of it. The DC
 # level's 1e-4 is five times the largest disagreement seen (2e-5), and under the dc_level^2 by
 # which a ratio taken to the mean instead of the mid-level differs (2.4e-4 at 1.56 %)
@@ -135,7 +136,7 @@ def load_report(path: Path, netlist: str, corner: str) -> dict:
     return r
 
 
-RUN_PARTS = ("op_vip_high", "op_vip_low", "prbs", "post")
+RUN_PARTS = bench.RUN_PARTS
 # the raw file's supplies and the source's edges against the specification's conditions
 SUPPLY_TOL = 1e-6          # V: the rails are ideal DC sources
 EDGE_TOL = 0.1e-12         # s: the ideal source crosses its mid-level at t0 + k UI
@@ -162,7 +163,7 @@ def _commit_of(raw: ngspice.Raw, path: Path) -> str:
     return m.group(1).strip()
 
 
-def remeasure(raw_path: Path, rep: dict, cond) -> tuple[dict, dict, dict, dict]:
+def remeasure(raw_path: Path, cond) -> tuple[dict, dict, dict, dict]:
     """Every judged figure of the bench re-made from the run's raw files under the specification's
     conditions `cond` (bench.Conditions), with the bench's own code: each output's eye and DC
     level and the rows they make (worst output), the energy and the overstress from the PRBS raw
@@ -365,7 +366,7 @@ def run(reports: dict, raws: dict, gds: Path, unmet_path: Path) -> int:
                           netlist, corner)
         raw = Path(raws.get(netlist) or ROOT / "build" / "sim" / "bench" / netlist / corner / "prbs" / "out.raw")
         cond = bench.Conditions(spec, corner)
-        again, at, per, ran = remeasure(raw, rep, cond)
+        again, at, per, ran = remeasure(raw, cond)
         for k, v in again.items():
             if abs(v - rep["figures"][k]) > 1e-9 * abs(v) + SAME[k]:    # the same code on the same data
                 problems.append(f"{netlist}: {k} in the report ({rep['figures'][k]:.6g}) is not what its raw "

@@ -38,9 +38,6 @@ PORT_DIRS = {"input", "output", "supply", "ground"}
 PORT_KEYS = {"name", "dir", "what", "carries"}
 # what an output carries: the sent bits, or their inverse
 CARRIES = {"data": False, "complement": True}
-# the rows the design brief states for "the output": judged on every output, the row's figure the
-# worst over them (least for a 'min' row, greatest for a 'max' row)
-PER_OUTPUT = ("data_rate", "eye_vertical", "eye_horizontal", "dc_level", "dcd")
 
 
 class SpecError(ValueError):

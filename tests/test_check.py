@@ -880,7 +880,7 @@ def test_a_check_that_cannot_run_leaves_no_older_verdict_behind(inputs, capsys):
 
 def test_remeasure_gives_the_reports_figures(synthetic):
     for name, (rep, raw, res) in synthetic[0].items():
-        again, where, per, ran = check.remeasure(raw, res, COND)
+        again, where, per, ran = check.remeasure(raw, COND)
         assert where == {k: v for k, v in res["detail"]["worst"].items()}, name
         assert set(again) == set(check.BENCH_FIGURES)
         assert {check.run_folders(raw)[x] for x in check.RUN_PARTS} == \
@@ -893,15 +893,15 @@ def test_remeasure_gives_the_reports_figures(synthetic):
 def test_remeasure_fails_on_a_missing_or_garbled_raw_file(synthetic, tmp_path):
     rep, raw, res = synthetic[0]["schematic"]
     with pytest.raises(CheckError, match="not found"):
-        check.remeasure(tmp_path / "none.raw", res, COND)
+        check.remeasure(tmp_path / "none.raw", COND)
     cut = tmp_path / "cut.raw"
     cut.write_bytes(raw.read_bytes()[:-8 * 17 * 3 - 5])
     with pytest.raises(CheckError, match="garbled"):
-        check.remeasure(cut, res, COND)
+        check.remeasure(cut, COND)
     head = tmp_path / "head.raw"
     head.write_bytes(raw.read_bytes()[:4000])
     with pytest.raises(CheckError, match="garbled"):
-        check.remeasure(head, res, COND)
+        check.remeasure(head, COND)
 
 
 @pytest.mark.parametrize("vec", ["v(vop)", "v(vom)", "v(xdut.n3)"])
@@ -912,7 +912,7 @@ def test_remeasure_fails_on_a_raw_file_without_an_output_or_a_held_net(synthetic
     names = [n for n in r.names if n != vec]
     write_raw(p, names, [r[n] for n in names], title=r.title)
     with pytest.raises(CheckError, match=re.escape(vec)):
-        check.remeasure(p, res, COND)
+        check.remeasure(p, COND)
 
 
 # ---- overstress: the worst over devices and pairs, against the 1.32 V row
