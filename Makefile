@@ -24,11 +24,11 @@ export XDG_DATA_HOME := $(HOMEFILES)/xdg-data
 export RUSTUP_HOME := $(HOMEFILES)/rustup
 
 LDIR := $(BUILD)/layout
-# gate inputs: pass a damaged copy through the same gate with GDS=, CDL=, PEX_CDL=, REPORT=, RAW=
+# gate inputs: pass a damaged copy through the same gate with GDS=, CDL=, PEX_CDL=, EXTRACTED=, REPORT=, RAW=
 GDS ?= $(LDIR)/ls_b.gds
 CDL ?= $(LDIR)/ls_b.cdl
 PEX_CDL ?= $(LDIR)/ls_b_pex.cdl
-EXTRACTED := $(BUILD)/pex/ls_b/ls_b_extracted.spice
+EXTRACTED ?= $(BUILD)/pex/ls_b/ls_b_extracted.spice
 REPORT ?= $(BUILD)/bench/schematic/typical/results.json
 RAW ?= $(BUILD)/sim/bench/schematic/typical/prbs/out.raw
 REPORT_EXT ?= $(BUILD)/bench/extracted/typical/results.json
@@ -85,7 +85,7 @@ post: env ## the same bench on the extracted netlist (after `make pex`)
 
 check: env ## the spec check of REPORT=/RAW= (schematic) and REPORT_EXT=/RAW_EXT= (extracted); prints the unmet list
 	$(PY) -m nss.check --report schematic=$(REPORT) --raw schematic=$(RAW) \
-	  --report extracted=$(REPORT_EXT) --raw extracted=$(RAW_EXT) --gds $(GDS)
+	  --report extracted=$(REPORT_EXT) --raw extracted=$(RAW_EXT) --gds $(GDS) --extraction $(EXTRACTED)
 
 unmet: env ## print the unmet list (from the last check, else the committed list)
 	@$(PY) -m nss.check --unmet-only

@@ -7,7 +7,9 @@ usage: python -m nss.bench [--dut FILE] [--label L] [--name N] [--corner typical
 Every figure is measured in Python from the raw files (nss/measure.py) and again by ngspice's own
 `meas` / `print` in the same runs ('independent'): crossing times, energy, overstress and the
 operating points in the runs themselves, the sample values at the Python eye's sample times and the
-mean level in a short second ngspice pass that loads the transient's raw file.
+mean level in a short second ngspice pass that loads the transient's raw file. The report is made
+from the run's files alone (report_of: the raw files, the logs, the decks), and the spec check calls
+the same function on the same folders, so that a report that is not its run's fails there.
 
 Every output of the block (the specification's interface: vop carries the data, vom its
 complement) is judged against the bits it carries: its eye, bit errors and DC level. The rows the
@@ -326,22 +328,38 @@ def op_rails(plan: Conditions, raw: ngspice.Raw, vip_high: bool) -> dict:
     return rails
 
 
-def _statics(plan: Plan, label: str):
-    """Both operating points: Python values from the raw files, independent ones from `print`."""
+def _run_statics(plan: Plan, label: str) -> None:
+    """Both operating points, in parallel; each stops here when the latch is lost or the solution
+    is the false one (op_rails), before the long transient."""
     with ThreadPoolExecutor(max_workers=2) as ex:
         runs = dict(zip(STATES, ex.map(lambda s: ngspice.run(static_deck(plan, STATES[s]), f"{label}/op_{s}"),
                                        STATES)))
-    py, ind, rails, levels = {}, {}, {}, {}
     for s, r in runs.items():
-        raw = r.raw
+        op_rails(plan, r.raw, STATES[s])
+
+
+def statics_of(plan: Conditions, folders: dict):
+    """Both operating points from their run folders: Python values from the raw files,
+    independent ones from ngspice's `print` in the logs."""
+    py, ind, rails, levels = {}, {}, {}, {}
+    for s in STATES:
+        raw = ngspice.Raw(folders[f"op_{s}"] / "out.raw")
         py[s] = op_rails(plan, raw, STATES[s])
-        p = parse_meas(r.log, ["i(vdd)", "i(vddh)", "v(vop)", "v(vom)"])
+        p = parse_meas(_log(folders[f"op_{s}"]), ["i(vdd)", "i(vddh)", "v(vop)", "v(vom)"])
         p = dict(zip(p, _need(p, list(p), "the operating point")))
         ind[s] = abs(p["i(vdd)"]) + abs(p["i(vddh)"])
         rails[s] = {"vdd": -p["i(vdd)"], "vddh": -p["i(vddh)"]}
         levels[s] = dict(vop=float(raw["v(vop)"][0]), vom=float(raw["v(vom)"][0]), rails=py[s],
                          independent_rails=rails[s])
     return measure.static_current(py), ind, levels
+
+
+def _log(folder: Path) -> str:
+    """The ngspice log of a run folder (nss/ngspice.py writes it beside the deck)."""
+    path = Path(folder) / "ngspice.log"
+    if not path.is_file():
+        raise BenchError(f"{path}: the log of the run is missing: ngspice's own measures are unknown")
+    return path.read_text()
 
 
 def overstress(plan: Plan, raw: ngspice.Raw) -> dict:
@@ -401,14 +419,22 @@ def independent_overstress(plan: Plan, vals: dict) -> dict:
     return best | dict(table=table)
 
 
-def _ngspice_figures(plan: Plan, run: ngspice.Run, per: dict, win: tuple, post_label: str) -> tuple[dict, dict]:
+def post_inputs(plan: Conditions, per: dict) -> dict:
+    """What the post pass measures for each output: its Python eye's sample times and its window."""
+    return {o: (per[o]["eye"]["sample_times"], per[o]["window"]) for o in plan.outputs}
+
+
+def _ngspice_figures(plan: Plan, folders: dict, per: dict, win: tuple) -> tuple[dict, dict]:
     """The independent figures (all but the static current) from the transient's own `meas`
-    results and from a post pass at each output's Python sample times and pattern window."""
-    mv = parse_meas(run.log, [ln.split()[2] for ln in prbs_meas(plan) if ln.startswith("meas")])
-    post = ngspice.run(post_deck("../prbs/out.raw", {o: (per[o]["eye"]["sample_times"], per[o]["window"])
-                                                     for o in plan.outputs}, win), post_label, raw=False)
+    results and from the post pass at each output's Python sample times and pattern window (the
+    post deck must be the one these times make: else its values are of other samples)."""
+    mv = parse_meas(_log(folders["prbs"]), [ln.split()[2] for ln in prbs_meas(plan) if ln.startswith("meas")])
+    deck = folders["post"] / "deck.cir"
+    if not deck.is_file() or deck.read_text() != post_deck(POST_RAW, post_inputs(plan, per), win):
+        raise BenchError(f"{deck}: missing, or not the post pass of this transient's eye (its sample times "
+                         f"and windows)")
     names = [f"s{o}{k}" for o in plan.outputs for k in range(len(per[o]["eye"]["sample_times"]))]
-    pv = parse_meas(post.log, names + [f"avg{o}" for o in plan.outputs] + ["qvdd", "qvddh"])
+    pv = parse_meas(_log(folders["post"]), names + [f"avg{o}" for o in plan.outputs] + ["qvdd", "qvddh"])
     qvdd, qvddh = _need(pv, ["qvdd", "qvddh"], "the energy window's charge")
     ind = {}
     for o in plan.outputs:
@@ -425,26 +451,20 @@ def _ngspice_figures(plan: Plan, run: ngspice.Run, per: dict, win: tuple, post_l
     return figs, dict(independent_overstress_worst=os_ind, independent_outputs=ind, independent_worst=where)
 
 
-def run_bench(dut_text: str, devices: list[dict], corner: str = "typical", label: str = "schematic",
-              out_dir: Path | str | None = None, name: str | None = None) -> dict:
-    """Render and run the PRBS transient and the two operating points of `dut_text` (a .subckt of
-    the block; `devices` its MOS devices with nets named inside it), measure every figure in
-    Python and by ngspice, write results.json (and eye.png) in out_dir, and return the results.
-    `label` is the netlist (schematic or extracted); `name` (default: the label) names the run's
-    folders, so that a case's run never overwrites the sign-off run of the same netlist."""
-    spec = specmod.load()
-    name = name or label
-    out = Path(out_dir) if out_dir else OUT / name / corner
-    out.mkdir(parents=True, exist_ok=True)
-    res_file = out / "results.json"
-    res_file.unlink(missing_ok=True)      # a failed run must not leave an older result behind
-    plan = Plan(spec, corner, dut_text, devices)
-    sim = f"bench/{name}/{corner}"
-    static, static_ind, levels = _statics(plan, sim)      # fast, and a lost latch stops here
+# the post pass loads the transient's raw file from its sibling folder
+POST_RAW = "../prbs/out.raw"
 
-    deck = prbs_deck(plan)
-    run = ngspice.run(deck, f"{sim}/prbs")
-    raw = run.raw
+
+def report_of(plan: Plan, folders: dict, label: str, corner: str, run_commit: str):
+    """The bench's report made from the files of its run alone (`folders`: {part: folder}, the
+    operating points, the PRBS transient and the post pass): every figure in Python from the raw
+    files and by ngspice from the logs, the run's conditions from the specification. The bench
+    writes what this returns and the spec check calls it again on the same folders, so a report
+    that is not its run's, in any field, is found. Returns (report, per-output measures, the PRBS
+    raw file)."""
+    spec = plan.spec
+    static, static_ind, levels = statics_of(plan, folders)
+    raw = ngspice.Raw(folders["prbs"] / "out.raw")
     t = raw.t
     per = output_measures(plan, raw)
     figs, where = row_figures(plan, per)
@@ -455,8 +475,7 @@ def run_bench(dut_text: str, devices: list[dict], corner: str = "typical", label
     ei = measure.eye(t, raw["v(vip)"], plan.seq, plan.ui, plan.t0, plan.v["vdd"] / 2, plan.first,
                      plan.count)
     dcd_vip = measure.dcd(ei["crossing_times"], ei["crossing_dirs"], plan.ui) if not ei["closed"] else None
-
-    ind, ind_detail = _ngspice_figures(plan, run, per, win, f"{sim}/post")
+    ind, ind_detail = _ngspice_figures(plan, folders, per, win)
     ind["static_current"] = max(static_ind.values())
     outputs = {o: dict(height=p["height"], width=p["width"], errors=p["errors"],
                        decision_errors=p["eye"]["decision_errors"], missing_crossings=p["eye"]["missing"],
@@ -475,7 +494,7 @@ def run_bench(dut_text: str, devices: list[dict], corner: str = "typical", label
             dcd_vip=dcd_vip, latency_vip=ei["latency"], energy_per_pin=en["pins"], window=list(win),
             static_per_state=static["per_state"], static_state=static["state"],
             static_levels=levels, independent_static_per_state=static_ind, **ind_detail),
-        run=dict(command=COMMAND, commit=plan.commit, folders=[rel(ngspice.SIM / sim / x) for x in RUN_PARTS],
+        run=dict(command=COMMAND, commit=run_commit, folders=[rel(folders[x]) for x in RUN_PARTS],
                  netlist=label, corner=corner, seed=SEED, max_step=spec.max_step, stop=plan.stop,
                  ui=plan.ui, t0=plan.t0, vth=plan.vth, bits=spec.bits, lead_bits=spec.lead_bits,
                  tail_bits=TAIL),
@@ -484,6 +503,33 @@ def run_bench(dut_text: str, devices: list[dict], corner: str = "typical", label
         for part in ("figures", "independent"):
             if not np.isfinite(res[part][k]):
                 raise BenchError(f"{part} {k} is not a number: {res[part][k]}")
+    # as written and read back: the check compares a report file with this
+    return json.loads(json.dumps(res)), per, raw
+
+
+def run_bench(dut_text: str, devices: list[dict], corner: str = "typical", label: str = "schematic",
+              out_dir: Path | str | None = None, name: str | None = None) -> dict:
+    """Render and run the PRBS transient and the two operating points of `dut_text` (a .subckt of
+    the block; `devices` its MOS devices with nets named inside it), measure every figure in
+    Python and by ngspice, write results.json (and eye.png) in out_dir, and return the results.
+    `label` is the netlist (schematic or extracted); `name` (default: the label) names the run's
+    folders, so that a case's run never overwrites the sign-off run of the same netlist."""
+    spec = specmod.load()
+    name = name or label
+    out = Path(out_dir) if out_dir else OUT / name / corner
+    out.mkdir(parents=True, exist_ok=True)
+    res_file = out / "results.json"
+    res_file.unlink(missing_ok=True)      # a failed run must not leave an older result behind
+    plan = Plan(spec, corner, dut_text, devices)
+    sim = f"bench/{name}/{corner}"
+    folders = {x: ngspice.SIM / sim / x for x in RUN_PARTS}
+    _run_statics(plan, sim)                              # fast, and a lost latch stops here
+    ngspice.run(prbs_deck(plan), f"{sim}/prbs")
+    # the post pass measures each output again by ngspice at the Python eye's sample times
+    per = output_measures(plan, ngspice.Raw(folders["prbs"] / "out.raw"))
+    ngspice.run(post_deck(POST_RAW, post_inputs(plan, per), tuple(per[plan.outputs[0]]["window"])),
+                f"{sim}/post", raw=False)
+    res, per, raw = report_of(plan, folders, label, corner, plan.commit)
     plot_eye(raw, plan, per, out / "eye.png", label, corner)
     tmp = out / "results.json.tmp"
     tmp.write_text(json.dumps(res, indent=1) + "\n")

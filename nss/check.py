@@ -1,25 +1,28 @@
 """The spec check: every row of the specification against the bench reports, and the unmet list.
 
 usage: python -m nss.check [--report NETLIST=results.json ...] [--raw NETLIST=out.raw ...]
-                           [--gds ls_b.gds] [--unmet spec/unmet.yaml]
+                           [--gds ls_b.gds] [--extraction ls_b_extracted.spice] [--unmet spec/unmet.yaml]
        python -m nss.check --unmet-only          print the unmet list and nothing else
 
 For each netlist and corner that the specification's `checks` names (schematic and extracted, at
 typical), the check reads the bench's report (results.json) and the run it came from: the PRBS raw
-file given (<run>/prbs/out.raw), its deck beside it, and the two operating points' raw files in
-<run>/op_vip_high and <run>/op_vip_low. It:
+file given (<run>/prbs/out.raw), its deck and ngspice log beside it, the two operating points'
+raw files and logs in <run>/op_vip_high and <run>/op_vip_low, and the post pass's deck and log in
+<run>/post. It:
   1. fails on a missing or garbled report, raw file or deck, a missing figure or one that is not a
      number;
-  2. re-makes every judged figure from the raw files with the bench's own code, under the
-     specification's conditions (never the report's): every output's eye, bit errors and DC level
-     (each output against the bits it carries) and the rows they make, the energy, the overstress
-     (the devices of the DUT that the deck ran), the static current (the operating points); and
-     fails unless the report says the same (a report must belong to its run);
+  2. makes the run's report again from the run's files alone, with the bench's own code
+     (bench.report_of) under the specification's conditions (never the report's): every output's
+     eye, bit errors and DC level (each output against the bits it carries) and the rows they
+     make, the energy, the overstress (the devices of the DUT that the deck ran), the static
+     current (the operating points), and ngspice's own measure of each from the runs' logs; and
+     fails unless the report says the same in every field (a report must be its run's);
   3. fails unless the run is the specification's (the report's stated timing and levels, the raw
-     file's rails and input edges, the deck's corner sections, temperature, step, stop and seed;
-     for the schematic, the DUT that the deck ran is the template's rendering now), the report
-     names the command and folders that ran, and its commit is the one each raw file carries in
-     its title;
+     file's rails and input edges, the deck's corner sections, temperature, step, stop and seed),
+     the DUT that the deck ran is its netlist's now (the schematic: what the template renders; the
+     extracted netlist: the extraction file, which names by content the layout whose area is
+     judged and the kpex CDL that renders now), the report names the command and folders that
+     ran, and its commit is the one each raw file carries in its title;
   4. fails unless each figure agrees with ngspice's own measure of it (the report's 'independent'
      part) within AGREE: tight enough to catch a factor of 2, a swapped edge or sense, min for max;
   5. judges each re-made figure against its limit: value, margin, pass or fail, and the run that
@@ -34,6 +37,7 @@ last, always.
 from __future__ import annotations
 
 import argparse
+import hashlib
 import json
 import math
 import re
@@ -49,6 +53,7 @@ from nss import spec as specmod
 ROOT = Path(__file__).resolve().parent.parent
 UNMET = ROOT / "spec" / "unmet.yaml"
 GDS = ROOT / "build" / "layout" / "ls_b.gds"
+EXTRACTION = ROOT / "build" / "pex" / "ls_b" / "ls_b_extracted.spice"
 OUT = ROOT / "build" / "check"
 BENCH_FIGURES = bench.FIGURES
 # (absolute, relative) agreement allowed between a figure and ngspice's own measure of it. The DC
@@ -163,14 +168,18 @@ def _commit_of(raw: ngspice.Raw, path: Path) -> str:
     return m.group(1).strip()
 
 
-def remeasure(raw_path: Path, cond) -> tuple[dict, dict, dict, dict]:
-    """Every judged figure of the bench re-made from the run's raw files under the specification's
-    conditions `cond` (bench.Conditions), with the bench's own code: each output's eye and DC
-    level and the rows they make (worst output), the energy and the overstress from the PRBS raw
-    file (the devices from the DUT that its deck ran), the static current from the two operating
-    points. Returns (figures, {row: output}, {output: measures}, the run: its folders, the commit
-    of each raw file, its deck)."""
+def remeasure(raw_path: Path, cond, netlist: str) -> tuple[dict, dict, dict]:
+    """The run's report made again from its files alone (bench.report_of: the raw files, ngspice's
+    logs, the deck's DUT) under the specification's conditions `cond` (bench.Conditions): every
+    output's eye and DC level and the rows they make (worst output), the energy and the
+    overstress from the PRBS raw file (the devices of the DUT that its deck ran), the static
+    current from the two operating points, and ngspice's own measure of each. Returns (the
+    report, {output: measures}, the run: its folders, the commit of each raw file, its deck and
+    PRBS raw file)."""
     raw_path = Path(raw_path)
+    if raw_path.name != "out.raw" or raw_path.parent.name != "prbs":
+        raise CheckError(f"{raw_path}: the PRBS raw file of a bench run is <run>/prbs/out.raw "
+                         f"(its siblings are the run's other parts)")
     raw = _raw(raw_path)
     folders = run_folders(raw_path)
     deck_path = raw_path.parent / "deck.cir"
@@ -180,27 +189,68 @@ def remeasure(raw_path: Path, cond) -> tuple[dict, dict, dict, dict]:
     try:
         dut = bench.dut_of_deck(deck)
         plan = bench.Plan(cond.spec, cond.corner, dut, bench.dut_devices(dut))
-        per = bench.output_measures(plan, raw)
-        figs, where = bench.row_figures(plan, per)
-        figs["energy"] = bench.energy(plan, raw, tuple(per[plan.outputs[0]]["window"]))["per_bit"]
-        figs["overstress"] = bench.overstress(plan, raw)["worst"]["value"]
         commits = {bench.rel(raw_path): _commit_of(raw, raw_path)}
-        rails = {}
-        for state, high in bench.STATES.items():
+        for state in bench.STATES:
             op_path = folders[f"op_{state}"] / "out.raw"
-            op = _raw(op_path)
-            commits[bench.rel(op_path)] = _commit_of(op, op_path)
-            rails[state] = bench.op_rails(plan, op, high)
-        figs["static_current"] = measure.static_current(rails)["value"]
+            commits[bench.rel(op_path)] = _commit_of(_raw(op_path), op_path)
+        again, per, _ = bench.report_of(plan, folders, netlist, cond.corner, commits[bench.rel(raw_path)])
     except (ngspice.SimError, measure.MeasureError, bench.BenchError) as err:
         raise CheckError(f"{raw_path}: {err}") from None
-    return figs, where, per, dict(folders=folders, commits=commits, deck=deck, raw=raw)
+    return again, per, dict(folders=folders, commits=commits, deck=deck, raw=raw)
 
 
-def condition_problems(netlist: str, rep: dict, cond, run: dict) -> list[str]:
+# the report's fields that a check of its own judges, with its own message: the rest are compared
+# by report_problems
+OWN_MESSAGE = ("figures.*", "run.commit", "run.folders", "run.ui", "run.t0", "run.vth", "run.bits",
+               "run.lead_bits", "run.tail_bits", "run.command", "run.seed", "run.max_step", "run.stop",
+               "detail.outputs.*.height", "detail.outputs.*.width", "detail.outputs.*.dc_level",
+               "detail.outputs.*.errors")
+
+
+def differences(mine, theirs, path: str = "") -> list[tuple[str, object, object]]:
+    """(path, mine, theirs) wherever two reports differ: a key or an item missing on one side, a
+    number off by more than 1e-12 of itself (both are the same code's result on the same files),
+    any other value not equal."""
+    if isinstance(mine, dict) and isinstance(theirs, dict):
+        out = []
+        for k in list(mine) + [k for k in theirs if k not in mine]:
+            p = f"{path}.{k}" if path else str(k)
+            if k not in mine or k not in theirs:
+                out.append((p, mine.get(k, "(missing)"), theirs.get(k, "(missing)")))
+            else:
+                out += differences(mine[k], theirs[k], p)
+        return out
+    if isinstance(mine, list) and isinstance(theirs, list):
+        if len(mine) != len(theirs):
+            return [(path, f"{len(mine)} items", f"{len(theirs)} items")]
+        return [d for i, (a, b) in enumerate(zip(mine, theirs)) for d in differences(a, b, f"{path}[{i}]")]
+    num = (int, float)
+    if isinstance(mine, num) and isinstance(theirs, num) and not isinstance(mine, bool) \
+            and not isinstance(theirs, bool):
+        if mine == theirs or (math.isnan(mine) and math.isnan(theirs)) or \
+                abs(mine - theirs) <= 1e-12 * max(abs(mine), abs(theirs)):
+            return []
+        return [(path, mine, theirs)]
+    return [] if mine == theirs and type(mine) is type(theirs) else [(path, mine, theirs)]
+
+
+def report_problems(netlist: str, rep: dict, again: dict) -> list[str]:
+    """Every field of the report against the report that its run's files give (remeasure), but
+    those with a message of their own (OWN_MESSAGE): a report is its run's in every field."""
+    from fnmatch import fnmatchcase
+    out = []
+    for path, a, b in differences(rep, again):
+        if not any(fnmatchcase(path, pat) or fnmatchcase(path, pat + "[*") or fnmatchcase(path, pat + ".*")
+                   for pat in OWN_MESSAGE):
+            out.append(f"{netlist}: {path} in the report ({a!r}) is not what its run's files give ({b!r})")
+    return out
+
+
+def condition_problems(netlist: str, rep: dict, cond, run: dict, extraction: Path, gds: Path) -> list[str]:
     """The report bound to its run and to the specification: its stated conditions are the
     specification's, the raw file's rails and input edges are those conditions, the deck ran the
-    specification's corner, its folders are the ones read and its commit is the raw files'."""
+    specification's corner and the DUT of its netlist (dut_problems), its folders are the ones
+    read and its commit is the raw files'."""
     out, r = [], rep["run"]
     want = dict(ui=cond.ui, t0=cond.t0, vth=cond.vth, bits=cond.count, lead_bits=cond.first, tail_bits=cond.tail)
     for k, v in want.items():
@@ -220,12 +270,7 @@ def condition_problems(netlist: str, rep: dict, cond, run: dict) -> list[str]:
             or abs(float(m.group(2)) - cond.stop) > 1e-9 * cond.stop or seed != [str(bench.SEED)]:
         out.append(f"{netlist}: the deck's transient ({m.group(0) if m else 'none'}, setseed {seed}) is not "
                    f"the specification's step {cond.spec.max_step:g} s and stop {cond.stop:g} s with seed {bench.SEED}")
-    if netlist == "schematic":
-        # a schematic run is of the schematic that the template renders now, not a stale or foreign one
-        from nss import netlist as netmod
-        if bench.dut_of_deck(run["deck"]).strip() != netmod.render("spice").strip():
-            out.append(f"{netlist}: the DUT that its deck ran is not the schematic that nss/netlist.py renders "
-                       f"now (a run of an older sizing, or of another netlist)")
+    out += dut_problems(netlist, bench.dut_of_deck(run["deck"]), extraction, gds)
     raw = run["raw"]
     for rail in ("vdd", "vddh"):
         dev = float(np.max(np.abs(raw[f"v({rail})"] - cond.v[rail])))
@@ -257,6 +302,39 @@ def condition_problems(netlist: str, rep: dict, cond, run: dict) -> list[str]:
         if str(r["commit"]).lower() != c_raw.lower():
             out.append(f"{netlist}: the report's commit {r['commit']} is not the commit of its run "
                        f"({c_raw}, in {path})")
+    return out
+
+
+def dut_problems(netlist: str, dut: str, extraction: Path, gds: Path) -> list[str]:
+    """The DUT that a run's deck ran is its netlist's, now: for the schematic, what the template
+    renders now; for the extracted netlist, the extraction file itself, made from the layout whose
+    area the check judges, its kpex LVS matched to the kpex CDL that renders now."""
+    from nss import netlist as netmod
+    if netlist == "schematic":
+        if dut.strip() != netmod.render("spice").strip():
+            return [f"{netlist}: the DUT that its deck ran is not the schematic that nss/netlist.py renders "
+                    f"now (a run of an older sizing, or of another netlist)"]
+        return []
+    if netlist != "extracted":
+        raise CheckError(f"no rule binds a run of the '{netlist}' netlist to its DUT")
+    from verification import pex
+    extraction = Path(extraction)
+    if not extraction.is_file():
+        raise CheckError(f"{extraction}: the extraction is missing (run `make pex`): the extracted run "
+                         f"cannot be bound to the layout")
+    text, out = extraction.read_text(), []
+    if dut.strip() != text.strip():
+        out.append(f"{netlist}: the DUT that its deck ran is not the extraction {bench.rel(extraction)} "
+                   f"(a run of an older extraction, or of another netlist)")
+    src = pex.sources(text)
+    for what, want, name in (("gds", pex.sha256(gds), f"the layout {bench.rel(gds)}"),
+                             ("cdl", hashlib.sha256(netmod.render("pex").encode()).hexdigest(),
+                              "the kpex CDL that nss/netlist.py renders now")):
+        if src[what] != want:
+            out.append(f"{netlist}: the extraction {bench.rel(extraction)} is "
+                       + (f"of {what.upper()} sha256 {src[what][:12]}..., not of {name}" if src[what]
+                          else f"not bound to its {what.upper()} (no source line): it cannot be shown to be "
+                               f"of {name}"))
     return out
 
 
@@ -354,7 +432,7 @@ def print_unmet(lines: list[str]) -> None:
         print(f"  - {ln}")
 
 
-def run(reports: dict, raws: dict, gds: Path, unmet_path: Path) -> int:
+def run(reports: dict, raws: dict, gds: Path, unmet_path: Path, extraction: Path = EXTRACTION) -> int:
     (OUT / "spec_check.json").unlink(missing_ok=True)   # a check that stops leaves no older verdict
     spec = specmod.load()
     unmet = load_unmet(unmet_path, spec)
@@ -366,13 +444,15 @@ def run(reports: dict, raws: dict, gds: Path, unmet_path: Path) -> int:
                           netlist, corner)
         raw = Path(raws.get(netlist) or ROOT / "build" / "sim" / "bench" / netlist / corner / "prbs" / "out.raw")
         cond = bench.Conditions(spec, corner)
-        again, at, per, ran = remeasure(raw, cond)
+        remade, per, ran = remeasure(raw, cond, netlist)
+        again, at = remade["figures"], remade["detail"]["worst"]
         for k, v in again.items():
             if abs(v - rep["figures"][k]) > 1e-9 * abs(v) + SAME[k]:    # the same code on the same data
                 problems.append(f"{netlist}: {k} in the report ({rep['figures'][k]:.6g}) is not what its raw "
                                 f"files give ({v:.6g}; {bench.rel(raw)})")
         problems += output_problems(netlist, rep, per, raw)
-        problems += condition_problems(netlist, rep, cond, ran)
+        problems += report_problems(netlist, rep, remade)
+        problems += condition_problems(netlist, rep, cond, ran, extraction, gds)
         for k in BENCH_FIGURES:
             a, b = rep["figures"][k], rep["independent"][k]
             if not agrees(a, b, k):
@@ -410,8 +490,9 @@ def print_table(spec, judged, values, runs, area) -> None:
             m = "" if j["margin"] is None else f" ({fmt(rid, j['margin'])})"
             at = f" {j['at']}" if j.get("at") in spec.outputs else ""
             cells.append(f" {fmt(rid, j['value']) + at + m + ' ' + j['verdict'].split(':')[0]:>40s}")
-        print(f"{rid:16s} {by[(rid,) + keys[0]]['limit']:14s}" + "".join(cells))
-    print("margins in brackets; positive passes. A row stated for 'the output' is judged on every output "
+        print(f"{rid:16s} {by[(rid,) + keys[0]]['limit']:14s}" + "".join(cells) + f"   brief: {spec.rows[rid].brief}")
+    print("margins in brackets; positive passes; 'brief:' is the design brief's figure for the row. A row "
+          "stated for 'the output' is judged on every output "
           f"({', '.join(spec.outputs)}); its figure is the worst output, named beside it")
     for k, r in runs.items():
         print(f"run {k[0]} {k[1]}: {r}")
@@ -439,13 +520,16 @@ def main(argv=None) -> int:
     ap.add_argument("--report", action="append", help="NETLIST=results.json (default: build/bench/...)")
     ap.add_argument("--raw", action="append", help="NETLIST=out.raw (default: build/sim/bench/.../prbs)")
     ap.add_argument("--gds", default=str(GDS))
+    ap.add_argument("--extraction", default=str(EXTRACTION),
+                    help="the extracted netlist that the extracted run must have run (verification/pex.py's)")
     ap.add_argument("--unmet", default=str(UNMET))
     ap.add_argument("--unmet-only", action="store_true", help="print the unmet list from the last check")
     a = ap.parse_args(argv)
     try:
         if a.unmet_only:
             return print_last_unmet(Path(a.unmet))
-        return run(parse_pairs(a.report, "report"), parse_pairs(a.raw, "raw"), Path(a.gds), Path(a.unmet))
+        return run(parse_pairs(a.report, "report"), parse_pairs(a.raw, "raw"), Path(a.gds), Path(a.unmet),
+                   Path(a.extraction))
     except (CheckError, specmod.SpecError) as e:
         print(f"error: {e}", file=sys.stderr)
         try:                    # the list is printed last, always: here the committed one

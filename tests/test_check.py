@@ -409,6 +409,12 @@ class FakeSpice:
         return np.zeros_like(self.t) if vec is None else self.w[vec]
 
     def __call__(self, deck, label, raw=True, files=None):
+        """As ngspice.run: the deck, the raw file and the log (ngspice.log) in the run's folder."""
+        run = self.answer(deck, label)
+        (run.folder / "ngspice.log").write_text(run.log)
+        return run
+
+    def answer(self, deck, label):
         folder = self.root / label
         folder.mkdir(parents=True, exist_ok=True)
         (folder / "deck.cir").write_text(deck)
@@ -479,24 +485,38 @@ def make_gds(path, w=40.0, h=38.0):
     return path
 
 
+def fake_extraction(path, gds, body=None, cdl_text=None):
+    """An 'extracted' netlist as verification/pex.py heads it: the source lines naming `gds` and
+    the kpex CDL (by default the one that renders now), then `body` (by default the schematic)."""
+    import hashlib
+    from verification import pex
+    cdl = hashlib.sha256((cdl_text or netlist.render("pex")).encode()).hexdigest()
+    head = [pex.SOURCE_GDS.format(pex.sha256(gds), gds), pex.SOURCE_CDL.format(cdl, "ls_b_pex.cdl")]
+    path.write_text("\n".join(head) + "\n" + (body or netlist.render("spice")))
+    return path
+
+
 @pytest.fixture(scope="module")
 def synthetic(tmp_path_factory):
-    """{netlist: (results.json, out.raw, result)} from nss.bench.run_bench on synthetic waveforms,
-    and a GDS with a 40 x 38 um prBoundary."""
+    """({netlist: (results.json, out.raw, result)}, GDS, extraction) from nss.bench.run_bench on
+    synthetic waveforms: a GDS with a 40 x 38 um prBoundary, and a stand-in extraction of it (the
+    schematic under pex.py's source lines) that the 'extracted' run runs."""
     root = tmp_path_factory.mktemp("synthetic")
-    text = netlist.render("spice")
-    devs = netlist.devices(text)
-    plan = bench.Plan(SPEC, "typical", text, devs)
+    gds = make_gds(root / "ls_b.gds")
+    extraction = fake_extraction(root / "ls_b_extracted.spice", gds)
     runs = {}
     with pytest.MonkeyPatch.context() as mp:
         mp.setattr(bench, "plot_eye", lambda *a, **k: None)
         mp.setattr(ngspice, "SIM", root / "sim")
         for name in ("schematic", "extracted"):
+            text = netlist.render("spice") if name == "schematic" else extraction.read_text()
+            devs = netlist.devices(text)
+            plan = bench.Plan(SPEC, "typical", text, devs)
             mp.setattr(ngspice, "run", FakeSpice(plan, root / "sim", STATES[name]))
             out = root / "bench" / name / "typical"
             res = bench.run_bench(text, devs, "typical", name, out)
             runs[name] = (out / "results.json", root / "sim" / "bench" / name / "typical" / "prbs" / "out.raw", res)
-    return runs, make_gds(root / "ls_b.gds")
+    return runs, gds, extraction
 
 
 BUILD = check.ROOT / "build"
@@ -507,8 +527,8 @@ def real_inputs():
     rep = {n: BUILD / "bench" / n / "typical" / "results.json" for n in ("schematic", "extracted")}
     raw = {n: BUILD / "sim" / "bench" / n / "typical" / "prbs" / "out.raw" for n in rep}
     gds = BUILD / "layout" / "ls_b.gds"
-    if all(p.is_file() for p in [*rep.values(), *raw.values(), gds]):
-        return rep, raw, gds
+    if all(p.is_file() for p in [*rep.values(), *raw.values(), gds, check.EXTRACTION]):
+        return rep, raw, gds, check.EXTRACTION
     return None
 
 
@@ -540,21 +560,23 @@ def inputs(request, synthetic, tmp_path, monkeypatch):
         reports[name], raws[name] = copy_run(src_rep, src_raw, tmp_path / name)
     gds = tmp_path / "ls_b.gds"
     shutil.copyfile(real[2] if real else synthetic[1], gds)
+    extraction = tmp_path / "ls_b_extracted.spice"
+    shutil.copyfile(real[3] if real else synthetic[2], extraction)
     unmet = tmp_path / "unmet.yaml"
     if real:
         shutil.copyfile(check.UNMET, unmet)
     else:
         synthetic_unmet(unmet)
-    return dict(reports=reports, raws=raws, gds=gds, unmet=unmet, real=bool(real))
+    return dict(reports=reports, raws=raws, gds=gds, unmet=unmet, extraction=extraction, real=bool(real))
 
 
 def run_check(i):
     return check.run({k: str(v) for k, v in i["reports"].items()}, {k: str(v) for k, v in i["raws"].items()},
-                     i["gds"], i["unmet"])
+                     i["gds"], i["unmet"], i["extraction"])
 
 
 def test_the_synthetic_bench_run_is_complete_and_passes(synthetic):
-    runs, _ = synthetic
+    runs = synthetic[0]
     for name, (rep, raw, res) in runs.items():
         r = check.load_report(rep, name, "typical")
         assert r == json.loads(json.dumps(res))
@@ -581,7 +603,7 @@ def test_the_check_passes_on_the_bench_run(inputs, capsys):
     assert rc == 0, out
     assert "spec check: pass" in out and "FAIL" not in out
     for rid in SPEC.rows:
-        assert re.search(rf"(?m)^{rid}\s", out), rid
+        assert re.search(rf"(?m)^{rid}\s.*   brief: {re.escape(SPEC.rows[rid].brief)}$", out), rid
     assert "Unmet list (" in out and out.rstrip().splitlines()[-1].startswith("spec check: pass")
     written = json.loads((check.OUT / "spec_check.json").read_text())
     assert written["failures"] == [] and len(written["rows"]) == len(SPEC.rows) * len(SPEC.checks)
@@ -605,7 +627,7 @@ def check_schematic(synthetic, tmp_path, rep, raw):
     rep_x, raw_x, _ = synthetic[0]["extracted"]
     return check.run({"schematic": str(rep), "extracted": str(rep_x)},
                      {"schematic": str(raw), "extracted": str(raw_x)}, synthetic[1],
-                     synthetic_unmet(tmp_path / "unmet.yaml"))
+                     synthetic_unmet(tmp_path / "unmet.yaml"), synthetic[2])
 
 
 def edge_into(out, skip=10):
@@ -793,6 +815,155 @@ def test_a_schematic_run_of_another_dut_fails(inputs, capsys):
     assert rc == 1 and "FAIL: schematic: the DUT that its deck ran is not the schematic" in out, out
 
 
+def _at(rep, dotted):
+    """The mapping holding the last key of a dotted path, and that key."""
+    *head, last = dotted.split(".")
+    for k in head:
+        rep = rep[k]
+    return rep, last
+
+
+def _nudge(dotted, f):
+    def m(rep):
+        d, k = _at(rep, dotted)
+        d[k] = f(d[k])
+    return m
+
+
+def _other_output(dotted):
+    def m(rep):
+        d, k = _at(rep, dotted)
+        d[k] = next(o for o in SPEC.outputs if o != d[k])
+    return m
+
+
+def _remove(dotted):
+    def m(rep):
+        d, k = _at(rep, dotted)
+        d.pop(k)
+    return m
+
+
+# edits of fields that no figure or condition check names: ngspice's own measures moved inside the
+# agreement allowed (so that only re-reading the logs shows them), the named worst output, details;
+# each must fail, naming the field
+FIELD_EDITS = [
+    ("independent.eye_vertical", _nudge("independent.eye_vertical", lambda v: v + 1e-4)),
+    ("independent.energy", _nudge("independent.energy", lambda v: v * 1.001)),
+    ("independent.static_current", _nudge("independent.static_current", lambda v: v * 1.001)),
+    ("independent.overstress", _nudge("independent.overstress", lambda v: v - 1e-4)),
+    ("detail.independent_outputs.vom.height", _nudge("detail.independent_outputs.vom.height", lambda v: v + 1e-4)),
+    ("detail.worst.eye_vertical", _other_output("detail.worst.eye_vertical")),
+    ("detail.worst.dc_level", _other_output("detail.worst.dc_level")),
+    ("detail.overstress_worst.pair", _nudge("detail.overstress_worst.pair", lambda v: v + "x")),
+    ("detail.static_levels.vip_high.vop", _nudge("detail.static_levels.vip_high.vop", lambda v: v + 1e-3)),
+    ("detail.outputs.vom.latency", _nudge("detail.outputs.vom.latency", lambda v: v + 1e-13)),
+    ("detail.dcd_vip", _remove("detail.dcd_vip")),
+    ("run.netlist_note", lambda rep: rep["run"].__setitem__("netlist_note", "added")),
+]
+
+
+@pytest.mark.parametrize("path,mutate", FIELD_EDITS, ids=[e[0] for e in FIELD_EDITS])
+def test_a_report_edited_in_any_field_fails_naming_it(inputs, capsys, path, mutate):
+    name = "schematic"
+    rep = json.loads(inputs["reports"][name].read_text())
+    mutate(rep)
+    write_json(inputs["reports"][name], rep)
+    rc = run_check(inputs)
+    out = capsys.readouterr().out
+    assert rc == 1 and f"FAIL: {name}: {path} in the report" in out, out
+
+
+def test_differences_finds_each_kind():
+    a = {"x": 1.0, "y": [1, 2], "z": {"w": "a"}, "n": float("nan"), "b": True}
+    assert check.differences(a, json.loads(json.dumps(a))) == []
+    assert [d[0] for d in check.differences(a, a | {"x": 1.0 + 1e-9})] == ["x"]
+    assert [d[0] for d in check.differences(a | {"x": 1.0 + 1e-9}, a)] == ["x"]
+    assert [d[0] for d in check.differences(a, a | {"y": [1, 3]})] == ["y[1]"]
+    assert [d[0] for d in check.differences(a, a | {"y": [1]})] == ["y"]
+    assert [d[0] for d in check.differences(a, a | {"z": {}})] == ["z.w"]
+    assert [d[0] for d in check.differences(a | {"q": 0}, a)] == ["q"]
+    assert [d[0] for d in check.differences(a, a | {"b": 1})] == ["b"]
+    assert [d[0] for d in check.differences(a, a | {"n": 0.0})] == ["n"]
+
+
+def _dut_rewrite(inputs, fn):
+    """Apply `fn` to the extraction file and to the DUT in the extracted run's PRBS deck alike."""
+    ext = inputs["extraction"]
+    old = ext.read_text()
+    ext.write_text(fn(old))
+    deck = inputs["raws"]["extracted"].parent / "deck.cir"
+    d = deck.read_text()
+    assert old.strip() in d
+    deck.write_text(d.replace(old.strip(), fn(old).strip()))
+
+
+def test_an_extracted_run_of_another_netlist_than_the_extraction_fails(inputs, capsys):
+    """The extraction made again (here: a line more) after the extracted run: the run is stale."""
+    ext = inputs["extraction"]
+    ext.write_text(ext.read_text() + "* extracted again\n")
+    rc = run_check(inputs)
+    out = capsys.readouterr().out
+    assert rc == 1 and "FAIL: extracted: the DUT that its deck ran is not the extraction" in out, out
+
+
+def test_an_extraction_of_another_layout_fails(inputs, capsys):
+    """The extraction names a GDS that is not the layout whose area the check judges."""
+    make_gds(inputs["gds"], 41.0, 38.0)
+    rc = run_check(inputs)
+    out = capsys.readouterr().out
+    assert rc == 1 and re.search(r"FAIL: extracted: the extraction .* is of GDS sha256 \w+\.\.\., not of the layout", out), out
+
+
+def test_an_extraction_matched_to_another_netlist_fails(inputs, capsys):
+    _dut_rewrite(inputs, lambda t: re.sub(r"(CDL of sha256 )[0-9a-f]{64}", lambda m: m.group(1) + "0" * 64, t))
+    rc = run_check(inputs)
+    out = capsys.readouterr().out
+    assert rc == 1 and re.search(r"FAIL: extracted: the extraction .* is of CDL sha256 000000000000\.\.\., "
+                                 r"not of the kpex CDL that nss/netlist\.py renders now", out), out
+
+
+def test_an_extraction_without_its_source_lines_fails(inputs, capsys):
+    _dut_rewrite(inputs, lambda t: re.sub(r"(?m)^\* (extracted by verification/pex\.py|kpex LVS matched).*\n", "", t))
+    rc = run_check(inputs)
+    out = capsys.readouterr().out
+    assert rc == 1 and "is not bound to its GDS (no source line)" in out and \
+        "is not bound to its CDL (no source line)" in out, out
+
+
+def test_the_schematic_run_given_as_the_extracted_one_fails(inputs, capsys):
+    """The schematic's report relabelled 'extracted', with its own raw files, in the extracted column."""
+    rep = json.loads(inputs["reports"]["schematic"].read_text())
+    rep["run"]["netlist"] = "extracted"
+    write_json(inputs["reports"]["extracted"], rep)
+    inputs["raws"]["extracted"] = inputs["raws"]["schematic"]
+    rc = run_check(inputs)
+    out = capsys.readouterr().out
+    assert rc == 1 and "FAIL: extracted: the DUT that its deck ran is not the extraction" in out, out
+
+
+def test_a_missing_extraction_stops_the_check(inputs):
+    inputs["extraction"].unlink()
+    with pytest.raises(CheckError, match="the extraction is missing"):
+        run_check(inputs)
+
+
+@pytest.mark.parametrize("part", ["prbs", "post", "op_vip_high", "op_vip_low"])
+def test_a_run_without_its_ngspice_log_stops_the_check(inputs, part):
+    """ngspice's own measures are read from the logs: without one, there is no second measure."""
+    (inputs["raws"]["schematic"].parent.parent / part / "ngspice.log").unlink()
+    with pytest.raises(CheckError, match="the log of the run is missing"):
+        run_check(inputs)
+
+
+def test_a_post_pass_at_other_sample_times_stops_the_check(inputs):
+    d = inputs["raws"]["schematic"].parent.parent / "post" / "deck.cir"
+    d.write_text(re.sub(r"(find v\(vop\) at=)(\S+)", lambda m: m.group(1) + f"{float(m.group(2)) + 1e-12:.12e}",
+                        d.read_text(), count=1))
+    with pytest.raises(CheckError, match="not the post pass of this transient's eye"):
+        run_check(inputs)
+
+
 @pytest.mark.parametrize("part,what", [("prbs/deck.cir", "the deck of the PRBS run is missing"),
                                        ("op_vip_high/out.raw", "not found"), ("op_vip_low/out.raw", "not found")])
 def test_a_missing_run_file_stops_the_check(inputs, part, what):
@@ -850,7 +1021,7 @@ def cli_args(i):
     args = []
     for n in ("schematic", "extracted"):
         args += ["--report", f"{n}={i['reports'][n]}", "--raw", f"{n}={i['raws'][n]}"]
-    return args + ["--gds", str(i["gds"]), "--unmet", str(i["unmet"])]
+    return args + ["--gds", str(i["gds"]), "--unmet", str(i["unmet"]), "--extraction", str(i["extraction"])]
 
 
 def test_the_unmet_list_is_printed_even_when_the_check_cannot_run(inputs, capsys):
@@ -879,29 +1050,29 @@ def test_a_check_that_cannot_run_leaves_no_older_verdict_behind(inputs, capsys):
 # ---- re-measuring the raw file
 
 def test_remeasure_gives_the_reports_figures(synthetic):
+    """The report made again from the run's files is the bench's own, field for field."""
     for name, (rep, raw, res) in synthetic[0].items():
-        again, where, per, ran = check.remeasure(raw, COND)
-        assert where == {k: v for k, v in res["detail"]["worst"].items()}, name
-        assert set(again) == set(check.BENCH_FIGURES)
+        again, per, ran = check.remeasure(raw, COND, name)
+        assert check.differences(json.loads(json.dumps(res)), again) == [], name
         assert {check.run_folders(raw)[x] for x in check.RUN_PARTS} == \
             {(check.ROOT / f if not Path(f).is_absolute() else Path(f)).resolve() for f in res["run"]["folders"]}
         assert set(per) == set(SPEC.outputs)
-        for k, v in again.items():
-            assert v == pytest.approx(res["figures"][k], rel=1e-12, abs=1e-18), (name, k)
 
 
 def test_remeasure_fails_on_a_missing_or_garbled_raw_file(synthetic, tmp_path):
     rep, raw, res = synthetic[0]["schematic"]
     with pytest.raises(CheckError, match="not found"):
-        check.remeasure(tmp_path / "none.raw", COND)
-    cut = tmp_path / "cut.raw"
-    cut.write_bytes(raw.read_bytes()[:-8 * 17 * 3 - 5])
+        check.remeasure(tmp_path / "none" / "prbs" / "out.raw", COND, "schematic")
+    with pytest.raises(CheckError, match=r"is <run>/prbs/out\.raw"):
+        check.remeasure(raw.parent / "other.raw", COND, "schematic")
+    _, cut = copy_run(rep, raw, tmp_path / "cut")
+    cut.write_bytes(cut.read_bytes()[:-8 * 17 * 3 - 5])
     with pytest.raises(CheckError, match="garbled"):
-        check.remeasure(cut, COND)
-    head = tmp_path / "head.raw"
-    head.write_bytes(raw.read_bytes()[:4000])
+        check.remeasure(cut, COND, "schematic")
+    _, head = copy_run(rep, raw, tmp_path / "head")
+    head.write_bytes(head.read_bytes()[:4000])
     with pytest.raises(CheckError, match="garbled"):
-        check.remeasure(head, COND)
+        check.remeasure(head, COND, "schematic")
 
 
 @pytest.mark.parametrize("vec", ["v(vop)", "v(vom)", "v(xdut.n3)"])
@@ -912,7 +1083,7 @@ def test_remeasure_fails_on_a_raw_file_without_an_output_or_a_held_net(synthetic
     names = [n for n in r.names if n != vec]
     write_raw(p, names, [r[n] for n in names], title=r.title)
     with pytest.raises(CheckError, match=re.escape(vec)):
-        check.remeasure(p, COND)
+        check.remeasure(p, COND, "schematic")
 
 
 # ---- overstress: the worst over devices and pairs, against the 1.32 V row

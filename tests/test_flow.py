@@ -137,6 +137,30 @@ def test_check_fails_when_the_report_is_not_its_raw_files(damaged):
     assert p.returncode != 0 and "is not what its raw file" in p.stdout
 
 
+def test_check_fails_on_the_schematic_run_given_as_the_extracted_one(damaged):
+    """The schematic's run relabelled 'extracted', in the extracted column: its deck ran the
+    schematic, not the extraction of the layout, and the check says so."""
+    rep, raw = damaged
+    d = json.loads(rep.read_text())
+    d["run"]["netlist"] = "extracted"
+    rep.write_text(json.dumps(d))
+    p = make("check", f"REPORT_EXT={rep}", f"RAW_EXT={raw}")
+    assert p.returncode != 0 and "FAIL: extracted: the DUT that its deck ran is not the extraction" in p.stdout, p.stdout
+
+
+def test_check_fails_on_an_extraction_of_another_layout(damaged, fault_dir):
+    """The extracted run checked beside a layout that is not the one it was extracted from (the
+    GDS moved by one shape): the extraction names another GDS."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    ly.read(str(BUILD / "layout" / "ls_b.gds"))
+    ly.top_cell().shapes(ly.layer(8, 0)).insert(kdb.Box(0, 0, 160, 160))
+    gds = fault_dir / "ls_b.gds"
+    ly.write(str(gds))
+    p = make("check", f"GDS={gds}")
+    assert p.returncode != 0 and "FAIL: extracted: the extraction" in p.stdout and "not of the layout" in p.stdout, p.stdout
+
+
 @pytest.mark.parametrize("target,var", [("drc", "GDS"), ("lvs", "GDS"), ("lvs", "CDL"), ("pex", "GDS")])
 def test_gate_fails_on_a_missing_input(target, var, fault_dir, layout):
     p = make(target, f"{var}={fault_dir / 'missing.gds'}")

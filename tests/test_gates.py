@@ -3,11 +3,13 @@ diff for the LVS netlist, a KLayout script for the layout; each file's first lin
 deliberate test bug). The named gate, and only it, must fail; every fault runs on every build."""
 import importlib.util
 import json
+import re
 import shutil
 import subprocess
 import sys
 
 import klayout.db as db
+
 import pytest
 
 from conftest import BUILD, FAULTS, make
@@ -101,6 +103,18 @@ def test_cdl_fingers_sums_parallel_lines_and_refuses_unreadable_ones(tmp_path):
                  "MC a h s b sg13_lv_nmos W=1u L=0.13u\nCC1 a b cap_cmim w=1u l=1u m=1\n.ends\n")
     # A1 and A2 are in parallel (drain and source swapped): 5 fingers each way; B has another L
     assert lvsmod.cdl_fingers(p) == {"A1": 5, "A2": 5, "B": 2, "C": 1}
-    p.write_text(".subckt x a b\nMA1 a g s b sg13_lv_nmos W=4u L=0.13u ng=two\n.ends\n")
+    # L written two ways is one L (the deck reads values): 130n and 0.13u lines are in parallel
+    p.write_text(".subckt x a b\nMA1 a g s b sg13_lv_nmos W=4u L=0.13u ng=2.0\nMA2 a g s b sg13_lv_nmos W=4u L=130n ng=3\n.ends\n")
+    assert lvsmod.cdl_fingers(p) == {"A1": 5, "A2": 5}
+
+
+@pytest.mark.parametrize("bad", ["ng=two", "ng=2.5", "m=1.5", "ng=0", "m=0", "L=x"])
+def test_cdl_fingers_refuses_a_count_that_is_not_whole_or_unreadable(tmp_path, bad):
+    """A count that cannot be made, or is not a whole number, stops the gate (never truncated)."""
+    from verification import lvs as lvsmod
+    p = tmp_path / "x.cdl"
+    line = "MA1 a g s b sg13_lv_nmos W=4u L=0.13u ng=2 m=1"
+    key = bad.split("=")[0]
+    p.write_text(".subckt x a b\n" + re.sub(rf"\b{key}=\S+", bad, line) + "\n.ends\n")
     with pytest.raises(SystemExit):
         lvsmod.cdl_fingers(p)

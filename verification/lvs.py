@@ -51,10 +51,30 @@ def name(o):
 MOS_LINE = re.compile(r'^M(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$', re.I)
 
 
+SUFFIX = {'t': 1e12, 'g': 1e9, 'meg': 1e6, 'k': 1e3, 'm': 1e-3, 'u': 1e-6, 'n': 1e-9, 'p': 1e-12, 'f': 1e-15}
+
+
+def spice_number(text):
+    """A SPICE value with its scale suffix ('0.13u', '130n', '1.3e-7', '2'); ValueError otherwise."""
+    m = re.fullmatch(r'([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*', text.strip().lower())
+    if not m:
+        raise ValueError(f'not a number: {text!r}')
+    return float(m.group(1)) * SUFFIX.get(m.group(2) or '', 1.0)
+
+
+def count(text):
+    """A device count (ng, m): a whole number of at least 1, written '5', '5.0' or '5e0'."""
+    v = spice_number(text)
+    if v != int(v) or v < 1:
+        raise ValueError(f'{text!r} is not a whole count of at least 1')
+    return int(v)
+
+
 def cdl_fingers(cdl):
     """{device name (upper case, without the M): fingers} from the CDL's MOS lines: ng x m summed
-    over the lines in parallel with it (same model, L, gate, bulk and source/drain pair). A MOS
-    line whose ng, m or L cannot be read fails: a count that cannot be made is never a pass."""
+    over the lines in parallel with it (same model, L, gate, bulk and source/drain pair), as the
+    deck merges them on its side. A MOS line whose ng, m or L cannot be read, or whose ng or m is
+    not a whole count, fails: a count that cannot be made is never a pass."""
     text = re.sub(r'\n\+', ' ', Path(cdl).read_text())          # continuation lines
     lines = []
     for ln in text.splitlines():
@@ -64,13 +84,11 @@ def cdl_fingers(cdl):
         name, d, g, s_, b, model, rest = m.groups()
         params = {k.lower(): v for k, v in re.findall(r'(\w+)\s*=\s*(\S+)', rest)}
         try:
-            ng, mult = int(params.get('ng', '1')), int(float(params.get('m', '1')))
-            l = params['l']
-        except (KeyError, ValueError):
-            fail(f'{cdl}: MOS line {name}: ng, m or L unreadable: {ln.strip()}')
-        if ng < 1 or mult < 1:
-            fail(f'{cdl}: MOS line {name}: ng={ng} m={mult}')
-        lines.append((name.upper(), (model.lower(), l.lower(), g, b, frozenset((d, s_))), ng * mult))
+            ng, mult = count(params.get('ng', '1')), count(params.get('m', '1'))
+            l = round(spice_number(params['l']) * 1e12)         # L in pm: 0.13u and 130n alike
+        except (KeyError, ValueError) as e:
+            fail(f'{cdl}: MOS line {name}: ng, m or L unreadable ({e}): {ln.strip()}')
+        lines.append((name.upper(), (model.lower(), l, g, b, frozenset((d, s_))), ng * mult))
     return {name: sum(f for _, k2, f in lines if k2 == key) for name, key, _ in lines}
 
 

@@ -8,14 +8,17 @@ the netlists match. Devices stay kit models (the MIM caps black-boxed as cap_cmi
 still apply); wires get R and C. The MOS instances keep the models' default pre_layout=1 (their
 overlap and fringe allowance), the same as the schematic: the extracted wiring adds on top of it.
 
-Output D/ls_b_extracted.spice: kpex's subckt renamed T_kpex, and a wrapper T with the specification's
-port order that calls it by port name (kpex orders ports its own way). The wrapper also ties each
+Output D/ls_b_extracted.spice: two source lines naming by sha256 the GDS it was extracted from and the
+CDL that kpex's LVS matched (the spec check binds an extracted run to the layout and the netlist
+through them), kpex's subckt renamed T_kpex, and a wrapper T with the specification's port order that
+calls it by port name (kpex orders ports its own way). The wrapper also ties each
 isolbox's n-tub: kpex leaves the nBuLay tubs as nodes joined only through capacitors (its LVS has
 them on vddh through the rings); each gets 100 Ohm to vddh, and the step fails unless there is one
 such node per isolbox, so that no other floating node is tied by this rule. The tub-tie check of LVS
 proves the rings are on vddh.
 """
 import argparse
+import hashlib
 import os
 import re
 from collections import defaultdict
@@ -27,6 +30,23 @@ from verification.runutil import (REPO, check_top, fail, fresh_run_dir, need_fil
 MATCH_LINE = 'Congratulations! Netlists match.'
 TUB_R = 100.0
 TUB_NET = 'vddh'
+# the first lines of every extracted netlist: the layout it was extracted from and the netlist that
+# kpex's LVS matched, by content, so that the spec check can tell that a run was of this extraction,
+# of the layout whose area it judges and of the netlist that renders now
+SOURCE_GDS = '* extracted by verification/pex.py from the GDS of sha256 {} ({})'
+SOURCE_CDL = '* kpex LVS matched it to the CDL of sha256 {} ({})'
+SOURCE_RE = {'gds': re.compile(r'(?m)^\* extracted by verification/pex\.py from the GDS of sha256 ([0-9a-f]{64}) '),
+             'cdl': re.compile(r'(?m)^\* kpex LVS matched it to the CDL of sha256 ([0-9a-f]{64}) ')}
+
+
+def sha256(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def sources(text):
+    """{'gds': sha256, 'cdl': sha256} that an extracted netlist names in its first lines; a
+    missing line gives None."""
+    return {k: (m.group(1) if (m := r.search(text)) else None) for k, r in SOURCE_RE.items()}
 
 
 def kpex_exe():
@@ -186,7 +206,8 @@ def run(gds, cdl, top, run_dir, ports_spec):
         fail(f'capacitor-only nodes {tubs}: expected one anonymous tub per isolbox '
              f'({want.get("isolbox", 0)}); a floating node would be tied wrongly')
     dst = run_dir / f'{top}_extracted.spice'
-    dst.write_text(wrap(text, top, ports_spec, tubs))
+    head = [SOURCE_GDS.format(sha256(gds), gds), SOURCE_CDL.format(sha256(cdl), cdl)]
+    dst.write_text('\n'.join(head) + '\n' + wrap(text, top, ports_spec, tubs))
     summary = dict(gds=str(gds), cdl=str(cdl), top=top, netlist=str(dst), devices=got,
                    resistors=kinds.get('R', 0), capacitors=kinds.get('C', 0), tubs_tied=tubs,
                    seconds=round(dt, 1), kpex_lvs='match', engine='kpex 2.5D RC, blackbox cap_cmim')

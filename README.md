@@ -78,20 +78,25 @@ output of the block, vop against the sent bits and vom against their complement 
 specification's interface says which output carries which); the row's figure is the worse output,
 named beside it. Every figure is measured twice: in Python from the raw files and by ngspice's own
 `meas` in the same run; the check fails if the two disagree beyond a tolerance far under a factor
-of 2. The check does not take a report's word: it re-makes every judged figure from the run's raw
-files with the bench's own code (each output's eye and level and the energy from the PRBS raw file,
+of 2. The check does not take a report's word: it makes the report again from the run's files
+alone with the bench's own code (each output's eye and level and the energy from the PRBS raw file,
 the overstress from the same file and the devices of the DUT that its deck ran, the static current
-from the two operating points), under the conditions of the specification (mid-level 1.5 Vdd, rate,
-bits, Vdd), and fails where the report differs; it also fails unless the run is those conditions
-(the raw file's rails and input edges, the deck's corner sections and temperature), the report names
-the folders that were read, and its commit is the one each raw file carries in its title. The table
-prints the re-made figures, and each run's folder and commit as the raw files give them.
+from the two operating points, ngspice's own measure of each from the runs' logs), under the
+conditions of the specification (mid-level 1.5 Vdd, rate, bits, Vdd), and fails where the report
+differs in any field, naming it; it also fails unless the run is those conditions (the raw file's
+rails and input edges, the deck's corner sections and temperature), the DUT that the deck ran is
+its netlist's now (the schematic as the template renders it; for the extracted run, the extraction
+file, which names by sha256 the GDS whose area the check judges and the kpex CDL that renders now),
+the report names the folders that were read, and its commit is the one each raw file carries in its
+title. The table prints the re-made figures, and each run's folder and commit as the raw files give
+them.
 
 The layout is DRC clean on the kit's full deck (density off: there is no tile yet) and LVS clean
 against the netlist: pins, devices and nets match, and matched devices agree in size (MOS W and L,
 cap_cmim w and l, isolbox a and p) and in MOS finger count. The kit's deck merges a layout's fingers
 into one device and compares W x m and L only, so the LVS gate counts fingers itself: the merged
-layout device's parts against ng x m of the netlist lines in parallel with it.
+layout device's parts against ng x m of the netlist lines in parallel with it (a count that is not
+a whole number, or cannot be read, stops the gate).
 
 ## Layout of the repository
 
