@@ -55,6 +55,12 @@ class Layout:
         self.s = netlist.load_sizing()
         self.k = Kit(TOP, self.out / 'tmp')
         s = self.s
+        # the latch's wiring (centre_half) reaches one source and one drain strip per device: a
+        # sizing with more fingers would be drawn with the others unconnected, so it stops here
+        for k in ('ngn', 'ngp'):
+            if int(s['latch'][k]) != 1:
+                sys.exit(f'error: latch.{k} = {s["latch"][k]} in {netlist.SIZING}: the layout draws the latch '
+                         f'devices with one finger only (layout/ls_b.py, centre_half)')
         self.iso_n = (s['iso_n']['l'], s['iso_n']['w'])   # (x, y) outer size
         self.iso_l = (s['iso_l']['l'], s['iso_l']['w'])
         self.x_iso = self.iso_l[0] / 2 + GAP_BOX          # inner edge of ISO1/ISO2

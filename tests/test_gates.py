@@ -118,3 +118,16 @@ def test_cdl_fingers_refuses_a_count_that_is_not_whole_or_unreadable(tmp_path, b
     p.write_text(".subckt x a b\n" + re.sub(rf"\b{key}=\S+", bad, line) + "\n.ends\n")
     with pytest.raises(SystemExit):
         lvsmod.cdl_fingers(p)
+
+
+@pytest.mark.parametrize("key", ["ngn", "ngp"])
+def test_the_layout_refuses_a_latch_it_cannot_wire(monkeypatch, tmp_path, key):
+    """The generator wires the latch devices' first source and drain strips only: a sizing with
+    more latch fingers stops it with a clear error rather than drawing fingers left unconnected."""
+    from layout import ls_b
+    from nss import netlist
+    s = netlist.load_sizing()
+    s["latch"][key] = 2
+    monkeypatch.setattr(ls_b.netlist, "load_sizing", lambda: s)
+    with pytest.raises(SystemExit, match=rf"latch\.{key} = 2 .* one finger only"):
+        ls_b.Layout(tmp_path)

@@ -29,7 +29,9 @@ with klayout-pex on Python 3.12 (pyenv's, or a `python3.12` on PATH). The tools'
 to `build/cache` (the Makefile exports pip's and uv's cache folders, `MPLCONFIGDIR` for matplotlib's
 font cache, the XDG folders, and `RUSTUP_HOME` for the settings file that the rustup proxy writes
 when pip probes `rustc --version`), so HOME is left as it was: `.ci/run` lists HOME before and after
-`make test` and fails on anything new there. `.ci/run` checks the tools by name, checks that each
+`make test` and fails on anything new there, and `make` (the main job) was run the same way on a
+fresh clone of commit 72df9a5 with HOME an empty folder and CI=true: HOME was still empty after it
+(`find "$HOME" -mindepth 1` printed nothing). `.ci/run` checks the tools by name, checks that each
 case under `../shared/cases/` has an identical copy in `tests/fixtures/cases/`, and runs `make test`.
 
 What `make` writes, step by step (`make help` lists the targets):
@@ -146,7 +148,7 @@ sections; `nss/ngspice.py` runs ngspice and reads its raw files itself). Tools: 
   first sizing's netlist: where a line they change has moved on (I1P is now 20 um in 10 fingers),
   the test makes the patch's own change (its ng) on the device's current line.
 * **Time.** `../shared/tools/ci-local --ref work` (a fresh clone, empty HOME, pinned to two cores)
-  on commit ff1dd11: green in 332 s, venvs included; pytest 282 s for 467 tests. The heavy parts:
+  on commit bc183e2: green in 301 s, venvs included; pytest 259 s for 536 tests. The heavy parts:
   the KLayout DRC runs (about 20 s each), the LVS runs (about 5 s each, thirteen of them), one
   extraction of about 20 s, the schematic bench of about 15 s, the extracted one of about 100 s and
   the two c-vom-eye case benches of about 15 s, each run once per session.
