@@ -179,5 +179,9 @@ class Kit:
         self.box('prBoundary', *(round(v / g) * g for v in (b.left, b.bottom, b.right, b.top)))
 
     def write(self, path):
+        """The GDS without time stamps: the same drawing gives the same bytes, so that the extraction's
+        record of its GDS (by sha256) holds while the layout is unchanged."""
         Path(path).parent.mkdir(parents=True, exist_ok=True)
-        self.ly.write(str(path))
+        opt = db.SaveLayoutOptions()
+        opt.gds2_write_timestamps = False
+        self.ly.write(str(path), opt)

@@ -24,6 +24,7 @@ measured latency: its DC level is taken over that window, the energy over the da
 from __future__ import annotations
 
 import argparse
+import hashlib
 import json
 import os
 import re
@@ -169,9 +170,19 @@ def _env() -> jinja2.Environment:
                               lstrip_blocks=True, undefined=jinja2.StrictUndefined)
 
 
-# the deck's first line becomes the raw file's 'Title:': it carries the commit of the run, so that
-# the spec check binds a report to the commit its raw files were made at
+# the deck's first line becomes the raw file's 'Title:' and the log's 'Circuit:' line: it carries
+# the commit of the run and a hash of the deck's other lines (seal), so that the spec check binds a
+# report to the commit its raw files were made at, and each raw file and log to the deck that made it
 TITLE_COMMIT = re.compile(r"\(commit ([^()]+)\)\s*$")
+
+
+def seal(deck: str) -> str:
+    """The deck with '[deck <hash>]' in its title line (before the commit, if any): the first 16
+    hex digits of the sha256 of every line after the title."""
+    title, body = deck.split("\n", 1)
+    tag = f"[deck {hashlib.sha256(body.encode()).hexdigest()[:16]}]"
+    title = title.replace(" (commit ", f" {tag} (commit ", 1) if " (commit " in title else f"{title} {tag}"
+    return f"{title}\n{body}"
 # the lines around the DUT inside every deck: the spec check reads the DUT that ran from there
 DUT_BEGIN, DUT_END = "* ---- the block under test, inline ----", "* ---- end of the block under test ----"
 
@@ -192,7 +203,7 @@ def static_deck(plan: Plan, vip_high: bool) -> str:
     ctx["v"] |= dict(din=_g(v if vip_high else 0.0), dinb=_g(0.0 if vip_high else v))
     ctx.update(printed=["i(vdd)", "i(vddh)", "v(vop)", "v(vom)"],
                saved=["i(vdd)", "i(vddh)", "v(vop)", "v(vom)", "v(vip)", "v(vim)"])
-    return _env().get_template("static.j2").render(**ctx)
+    return seal(_env().get_template("static.j2").render(**ctx))
 
 
 def _diff(plan: Plan, a: str, b: str) -> str:
@@ -221,7 +232,7 @@ def prbs_deck(plan: Plan) -> str:
     ctx = _common(plan, f"{plan.spec.block} bench: PRBS7 at {plan.spec.rate / 1e9:g} Gb/s")
     ctx.update(sources=stimulus.sources(plan.seq, plan.ui, plan.edge, plan.v["vdrv"]),
                max_step=f"{plan.spec.max_step:.6g}", stop=f"{plan.stop:.9e}", meas=prbs_meas(plan))
-    return _env().get_template("prbs.j2").render(**ctx)
+    return seal(_env().get_template("prbs.j2").render(**ctx))
 
 
 def post_deck(raw_rel: str, outputs: dict, window: tuple[float, float]) -> str:
@@ -235,7 +246,7 @@ def post_deck(raw_rel: str, outputs: dict, window: tuple[float, float]) -> str:
         lines.append(f"meas tran avg{o} avg v({o}) from={oa:.12e} to={ob:.12e}")
     lines += [f"meas tran qvdd integ i(vdd) from={a:.12e} to={b:.12e}",
               f"meas tran qvddh integ i(vddh) from={a:.12e} to={b:.12e}", "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
+    return seal("\n".join(lines) + "\n")
 
 
 NUM = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
@@ -244,8 +255,10 @@ NUM = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
 def parse_meas(log: str, names: list[str]) -> dict:
     """{name: value, or None where ngspice reports the measure failed}; a name that is neither
     reported nor failed is an error (an unparsed line must not read as a value)."""
+    # a value is a whole token: what follows it on its line is nothing or another 'key= value'
+    # (ngspice's 'at=', 'from=', 'to='), so that a garbled number is never read as its first digits
     got = {m.group(1).lower(): float(m.group(2))
-           for m in re.finditer(rf"(?m)^\s*([\w()#.]+)\s+=\s+{NUM}", log)}
+           for m in re.finditer(rf"(?m)^\s*([\w()#.]+)\s+=\s+{NUM}(?=$|\s+\w+=\s*\S)", log)}
     failed = {m.group(1).lower() for m in re.finditer(r"(?mi)^\s*meas\s+\w+\s+(\w+)\s.*failed!", log)}
     out = {}
     for n in names:

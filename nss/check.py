@@ -18,11 +18,14 @@ raw files and logs in <run>/op_vip_high and <run>/op_vip_low, and the post pass'
      current (the operating points), and ngspice's own measure of each from the runs' logs; and
      fails unless the report says the same in every field (a report must be its run's);
   3. fails unless the run is the specification's (the report's stated timing and levels, the raw
-     file's rails and input edges, the deck's corner sections, temperature, step, stop and seed),
-     the DUT that the deck ran is its netlist's now (the schematic: what the template renders; the
-     extracted netlist: the extraction file, which names by content the layout whose area is
-     judged and the kpex CDL that renders now), the report names the command and folders that
-     ran, and its commit is the one each raw file carries in its title;
+     file's rails and input edges, the deck's corner sections, temperature, step, stop and seed;
+     every deck of the run is the bench's own rendering under the specification, and each raw
+     file and log carries its deck's title, which holds a hash of the deck's other lines), the DUT
+     that the deck ran is its netlist's now (the schematic: what the template renders; the
+     extracted netlist: the extraction file, which is kpex's output beside it as
+     verification/pex.py finishes it and names by content the layout whose area is judged and the
+     kpex CDL that renders now), the report names the command and folders that ran, and its
+     commit is the one each raw file carries in its title and a commit of this repository;
   4. fails unless each figure agrees with ngspice's own measure of it (the report's 'independent'
      part) within AGREE: tight enough to catch a factor of 2, a swapped edge or sense, min for max;
   5. judges each re-made figure against its limit: value, margin, pass or fail, and the run that
@@ -124,8 +127,9 @@ def load_report(path: Path, netlist: str, corner: str) -> dict:
                 if not isinstance(v, (int, float)) or not math.isfinite(v):
                     raise CheckError(f"{path}: {part} {k} is not a number: {v!r}")
         run = r["run"]
-        for k in ("ui", "t0", "vth", "bits", "lead_bits", "tail_bits"):
-            float(run[k])
+        for k in ("ui", "t0", "vth", "bits", "lead_bits", "tail_bits", "max_step", "stop"):
+            if isinstance(run[k], bool) or not isinstance(run[k], (int, float)) or not math.isfinite(run[k]):
+                raise CheckError(f"{path}: run.{k} is not a number: {run[k]!r}")
         if not isinstance(run["commit"], str) or not run["commit"]:
             raise CheckError(f"{path}: the report does not name the commit of its run")
         if not isinstance(run["folders"], list) or not all(isinstance(f, str) for f in run["folders"]):
@@ -196,7 +200,7 @@ def remeasure(raw_path: Path, cond, netlist: str) -> tuple[dict, dict, dict]:
         again, per, _ = bench.report_of(plan, folders, netlist, cond.corner, commits[bench.rel(raw_path)])
     except (ngspice.SimError, measure.MeasureError, bench.BenchError) as err:
         raise CheckError(f"{raw_path}: {err}") from None
-    return again, per, dict(folders=folders, commits=commits, deck=deck, raw=raw)
+    return again, per, dict(folders=folders, commits=commits, deck=deck, raw=raw, plan=plan)
 
 
 # the report's fields that a check of its own judges, with its own message: the rest are compared
@@ -264,10 +268,14 @@ def condition_problems(netlist: str, rep: dict, cond, run: dict, extraction: Pat
         if abs(float(r[k]) - v) > 1e-9 * v:
             out.append(f"{netlist}: the report's run.{k} = {float(r[k]):.6g} is not the specification's {v:.6g}")
     # the transient the deck ran: its step, stop and seed are the specification's and the bench's
-    m = re.search(r"(?m)^tran\s+(\S+)\s+(\S+)", run["deck"])
-    seed = re.findall(r"(?m)^setseed\s+(\S+)", run["deck"])
-    if not m or abs(float(m.group(1)) - cond.spec.max_step) > 1e-9 * cond.spec.max_step \
-            or abs(float(m.group(2)) - cond.stop) > 1e-9 * cond.stop or seed != [str(bench.SEED)]:
+    m = re.search(r"(?mi)^\s*tran\s+(\S+)\s+(\S+)", run["deck"])
+    seed = re.findall(r"(?mi)^\s*setseed\s+(\S+)", run["deck"])
+    try:
+        step, stop = (ngspice.spice_number(m.group(1)), ngspice.spice_number(m.group(2))) if m else (None, None)
+    except ValueError:
+        step = stop = None
+    if step is None or abs(step - cond.spec.max_step) > 1e-9 * cond.spec.max_step \
+            or abs(stop - cond.stop) > 1e-9 * cond.stop or seed != [str(bench.SEED)]:
         out.append(f"{netlist}: the deck's transient ({m.group(0) if m else 'none'}, setseed {seed}) is not "
                    f"the specification's step {cond.spec.max_step:g} s and stop {cond.stop:g} s with seed {bench.SEED}")
     out += dut_problems(netlist, bench.dut_of_deck(run["deck"]), extraction, gds)
@@ -285,10 +293,11 @@ def condition_problems(netlist: str, rep: dict, cond, run: dict, extraction: Pat
         out.append(f"{netlist}: the raw file's input v(din) is not the specification's pattern at its rate "
                    f"({e['errors']} bit error(s), edges {e['latency'] * 1e12:.3g} ps off)")
     c = cond.c
-    for what, pat, v in (("cornerMOSlv section", r"(?m)^\.lib\s+cornerMOSlv\.lib\s+(\S+)", c["mos_lv"]),
-                         ("cornerCAP section", r"(?m)^\.lib\s+cornerCAP\.lib\s+(\S+)", c["cap"]),
-                         ("cornerDIO section", r"(?m)^\.lib\s+cornerDIO\.lib\s+(\S+)", c["dio"]),
-                         ("temperature", r"(?m)^\.temp\s+(\S+)", bench._g(c["temp"]))):
+    # ngspice reads its lines in any case: so do these
+    for what, pat, v in (("cornerMOSlv section", r"(?mi)^\s*\.lib\s+\S*cornerMOSlv\.lib\s+(\S+)", c["mos_lv"]),
+                         ("cornerCAP section", r"(?mi)^\s*\.lib\s+\S*cornerCAP\.lib\s+(\S+)", c["cap"]),
+                         ("cornerDIO section", r"(?mi)^\s*\.lib\s+\S*cornerDIO\.lib\s+(\S+)", c["dio"]),
+                         ("temperature", r"(?mi)^\s*\.temp\s+(\S+)", bench._g(c["temp"]))):
         got = re.findall(pat, run["deck"])
         if got != [str(v)]:
             out.append(f"{netlist}: the deck's {what} is {got or 'missing'}, the specification's corner "
@@ -303,6 +312,67 @@ def condition_problems(netlist: str, rep: dict, cond, run: dict, extraction: Pat
             out.append(f"{netlist}: the report's commit {r['commit']} is not the commit of its run "
                        f"({c_raw}, in {path})")
     return out
+
+
+def deck_problems(netlist: str, per: dict, run: dict) -> list[str]:
+    """Each deck of the run is the bench's own rendering under the specification (the DUT the PRBS
+    deck holds, the commit its raw file names; the post pass at the eye's sample times), and each
+    raw file and log was made by its deck: its title (the deck's first line, which carries a hash
+    of the deck's other lines, bench.seal) is the deck's, as ngspice writes it (in lower case)."""
+    plan, folders = run["plan"], run["folders"]
+    plan.commit = _commit_of(run["raw"], folders["prbs"] / "out.raw")
+    want = {f"op_{st}": bench.static_deck(plan, high) for st, high in bench.STATES.items()}
+    want["prbs"] = bench.prbs_deck(plan)
+    want["post"] = bench.post_deck(bench.POST_RAW, bench.post_inputs(plan, per), tuple(per[plan.outputs[0]]["window"]))
+    out = []
+    for part, text in want.items():
+        deck = folders[part] / "deck.cir"
+        if not deck.is_file():
+            raise CheckError(f"{deck}: the deck of the run's {part} part is missing: what ran is unknown")
+        got = deck.read_text()
+        if got != text:
+            g, w = got.splitlines(), text.splitlines()
+            n = next((i for i, (x, y) in enumerate(zip(g, w)) if x != y), min(len(g), len(w)))
+            out.append(f"{netlist}: the deck {bench.rel(deck)} is not the bench's under the specification "
+                       f"(line {n + 1}: {(g[n] if n < len(g) else '(end)')[:80]!r}; the bench writes "
+                       f"{(w[n] if n < len(w) else '(end)')[:80]!r})")
+        title = text.split("\n", 1)[0].strip().lower()
+        made = {"log": None}
+        log = folders[part] / "ngspice.log"
+        if not log.is_file():
+            raise CheckError(f"{log}: the log of the run's {part} part is missing")
+        made["log"] = next((ln.split(":", 1)[1].strip().lower() for ln in log.read_text().splitlines()
+                            if ln.startswith("Circuit:")), None)
+        if part != "post":
+            made["raw file"] = _raw(folders[part] / "out.raw").title.strip().lower()
+        for what, t in made.items():
+            if t != title:
+                out.append(f"{netlist}: the {what} of {bench.rel(folders[part])} was not made by its deck "
+                           f"(its title {t!r}, the deck's {title!r})")
+    return out
+
+
+def commit_problems(netlist: str, commits: dict) -> list[str]:
+    """The commit each raw file names is a commit of this repository (its hash part, before a
+    '+uncommitted changes' mark): a report's run must be one the repository can show."""
+    out = []
+    for path, c in commits.items():
+        h = c.split("+", 1)[0].strip()
+        if not known_commit(h):
+            out.append(f"{netlist}: the commit {c} that {path} names is not a commit of this repository")
+    return out
+
+
+def known_commit(h: str) -> bool:
+    import subprocess
+    if not re.fullmatch(r"[0-9a-f]{7,40}", h):
+        return False
+    try:
+        p = subprocess.run(["git", "cat-file", "-e", f"{h}^{{commit}}"], cwd=ROOT, capture_output=True,
+                           stdin=subprocess.DEVNULL)
+    except OSError as e:
+        raise CheckError(f"git cannot run ({e}): the run's commit cannot be checked") from None
+    return p.returncode == 0
 
 
 def dut_problems(netlist: str, dut: str, extraction: Path, gds: Path) -> list[str]:
@@ -326,6 +396,7 @@ def dut_problems(netlist: str, dut: str, extraction: Path, gds: Path) -> list[st
     if dut.strip() != text.strip():
         out.append(f"{netlist}: the DUT that its deck ran is not the extraction {bench.rel(extraction)} "
                    f"(a run of an older extraction, or of another netlist)")
+    out += kpex_problems(netlist, extraction, text)
     src = pex.sources(text)
     for what, want, name in (("gds", pex.sha256(gds), f"the layout {bench.rel(gds)}"),
                              ("cdl", hashlib.sha256(netmod.render("pex").encode()).hexdigest(),
@@ -336,6 +407,34 @@ def dut_problems(netlist: str, dut: str, extraction: Path, gds: Path) -> list[st
                           else f"not bound to its {what.upper()} (no source line): it cannot be shown to be "
                                f"of {name}"))
     return out
+
+
+def kpex_problems(netlist: str, extraction: Path, text: str) -> list[str]:
+    """The extraction file is verification/pex.py's finishing of the netlist that kpex wrote beside
+    it (its run folder's kpex/ output), whose own LVS log says the netlists match: an edited or
+    hand-made 'extraction' (parasitics removed, a schematic under copied source lines) fails."""
+    from nss import netlist as netmod
+    from verification import pex
+    spec = specmod.load()
+    top = spec.block
+    sub = extraction.parent / "kpex" / f"{top}__{top}"
+    kpex_out, lvs_log = sub / f"{top}_k25d_pex_netlist.spice", sub / f"{top}_lvs.log"
+    for f in (kpex_out, lvs_log):
+        if not f.is_file():
+            return [f"{netlist}: the extraction {bench.rel(extraction)} has no kpex output beside it "
+                    f"({bench.rel(f)} is missing): it cannot be shown to be an extraction"]
+    lt = lvs_log.read_text()
+    if pex.MATCH_LINE not in lt or "Netlists don't match" in lt:
+        return [f"{netlist}: kpex's own LVS ({bench.rel(lvs_log)}) does not say the netlists match"]
+    try:
+        body = pex.finish(kpex_out.read_text(), top, spec.ports, netmod.render("pex"))
+    except SystemExit as e:
+        return [f"{netlist}: kpex's output {bench.rel(kpex_out)} cannot be finished as an extraction: {e}"]
+    parts = text.split("\n", 2)
+    if len(parts) < 3 or parts[2].strip() != body.strip():
+        return [f"{netlist}: the extraction {bench.rel(extraction)} is not the finishing of kpex's output "
+                f"{bench.rel(kpex_out)} (edited, or made by hand)"]
+    return []
 
 
 def output_problems(netlist: str, rep: dict, per: dict, raw: Path) -> list[str]:
@@ -453,6 +552,8 @@ def run(reports: dict, raws: dict, gds: Path, unmet_path: Path, extraction: Path
         problems += output_problems(netlist, rep, per, raw)
         problems += report_problems(netlist, rep, remade)
         problems += condition_problems(netlist, rep, cond, ran, extraction, gds)
+        problems += deck_problems(netlist, per, ran)
+        problems += commit_problems(netlist, ran["commits"])
         for k in BENCH_FIGURES:
             a, b = rep["figures"][k], rep["independent"][k]
             if not agrees(a, b, k):
@@ -530,8 +631,13 @@ def main(argv=None) -> int:
             return print_last_unmet(Path(a.unmet))
         return run(parse_pairs(a.report, "report"), parse_pairs(a.raw, "raw"), Path(a.gds), Path(a.unmet),
                    Path(a.extraction))
-    except (CheckError, specmod.SpecError) as e:
-        print(f"error: {e}", file=sys.stderr)
+    except Exception as e:                   # noqa: BLE001 (a crash must still fail clearly, with the list)
+        if isinstance(e, (CheckError, specmod.SpecError)):
+            print(f"error: {e}", file=sys.stderr)
+        else:
+            import traceback
+            traceback.print_exc()
+            print(f"error: the check crashed ({type(e).__name__}: {e}): no verdict", file=sys.stderr)
         try:                    # the list is printed last, always: here the committed one
             print("(the check could not run: the committed unmet list follows)")
             print_last_unmet(Path(a.unmet))

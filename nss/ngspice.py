@@ -21,6 +21,18 @@ SIM = ROOT / "build" / "sim"
 KIT = "ihp-sg13g2"
 
 
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text: str) -> float:
+    """A SPICE value with its scale suffix ('0.13u', '130n', '1p', '1.3e-7', '2'), as ngspice
+    reads it (case-insensitive, letters after the suffix ignored); ValueError otherwise."""
+    m = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*", text.strip().lower())
+    if not m:
+        raise ValueError(f"not a number: {text!r}")
+    return float(m.group(1)) * SUFFIX.get(m.group(2) or "", 1.0)
+
+
 class SimError(RuntimeError):
     """ngspice could not give a result; the message names the deck and the cause."""
 

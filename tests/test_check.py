@@ -411,8 +411,10 @@ class FakeSpice:
     def __call__(self, deck, label, raw=True, files=None):
         """As ngspice.run: the deck, the raw file and the log (ngspice.log) in the run's folder."""
         run = self.answer(deck, label)
-        (run.folder / "ngspice.log").write_text(run.log)
-        return run
+        # ngspice's log opens with the deck's title, in lower case
+        log = f"Circuit: {deck.splitlines()[0].lower()}\n" + run.log
+        (run.folder / "ngspice.log").write_text(log)
+        return ngspice.Run(run.folder, log)
 
     def answer(self, deck, label):
         folder = self.root / label
@@ -562,6 +564,10 @@ def inputs(request, synthetic, tmp_path, monkeypatch):
     shutil.copyfile(real[2] if real else synthetic[1], gds)
     extraction = tmp_path / "ls_b_extracted.spice"
     shutil.copyfile(real[3] if real else synthetic[2], extraction)
+    if real:        # kpex's own output beside the extraction: the check finishes it again
+        shutil.copytree(real[3].parent / "kpex", tmp_path / "kpex")
+    else:           # the stand-in extraction is no kpex output: that binding is tested on the real one
+        monkeypatch.setattr(check, "kpex_problems", lambda *a: [])
     unmet = tmp_path / "unmet.yaml"
     if real:
         shutil.copyfile(check.UNMET, unmet)
@@ -623,8 +629,15 @@ def synthetic_schematic(tmp_path, states=None, **knobs):
 
 
 def check_schematic(synthetic, tmp_path, rep, raw):
-    """The check of a schematic run beside the synthetic extracted one: (exit code, output)."""
+    """The check of a schematic run beside the synthetic extracted one: (exit code, output). The
+    stand-in extraction is no kpex output: that binding is tested on the real one."""
     rep_x, raw_x, _ = synthetic[0]["extracted"]
+    with pytest.MonkeyPatch.context() as mp:
+        mp.setattr(check, "kpex_problems", lambda *a: [])
+        return _check_schematic(synthetic, tmp_path, rep, raw, rep_x, raw_x)
+
+
+def _check_schematic(synthetic, tmp_path, rep, raw, rep_x, raw_x):
     return check.run({"schematic": str(rep), "extracted": str(rep_x)},
                      {"schematic": str(raw), "extracted": str(raw_x)}, synthetic[1],
                      synthetic_unmet(tmp_path / "unmet.yaml"), synthetic[2])
@@ -962,6 +975,108 @@ def test_a_post_pass_at_other_sample_times_stops_the_check(inputs):
                         d.read_text(), count=1))
     with pytest.raises(CheckError, match="not the post pass of this transient's eye"):
         run_check(inputs)
+
+
+def _edit(rel, fn):
+    """A damage of one file of the schematic run's folder: its text through `fn`."""
+    def f(run):
+        path = run / rel
+        text = path.read_text()
+        new = fn(text)
+        assert new != text, rel
+        path.write_text(new)
+    return f
+
+
+def _log_title(part):
+    return _edit(f"{part}/ngspice.log", lambda t: re.sub(r"(?m)^(Circuit: .*)\[deck [0-9a-f]+\]", r"\1[deck 0000000000000000]", t))
+
+
+def _raw_title(part):
+    def f(run):
+        r = ngspice.Raw(run / part / "out.raw")
+        write_raw(run / part / "out.raw", r.names, [r[n] for n in r.names], r.plot,
+                  title=re.sub(r"\[deck [0-9a-f]+\]", "[deck 0000000000000000]", r.title))
+    return f
+
+
+# damages of the run's files that make them no longer one run of the bench under the specification:
+# another deck in a part's folder, a raw file or log of another deck, a changed load or temperature
+FILE_DAMAGES = [
+    ("prbs raw of another deck", _raw_title("prbs"), r"the raw file of .*prbs was not made by its deck"),
+    ("op raw of another deck", _raw_title("op_vip_low"), r"the raw file of .*op_vip_low was not made by its deck"),
+    ("prbs log of another deck", _log_title("prbs"), r"the log of .*prbs was not made by its deck"),
+    ("post log of another deck", _log_title("post"), r"the log of .*post was not made by its deck"),
+    ("op deck at another vdd", _edit("op_vip_high/deck.cir", lambda t: re.sub(r"(?m)^VDD vdd 0 DC \S+", "VDD vdd 0 DC 1.0", t)),
+     r"the deck .*op_vip_high/deck\.cir is not the bench's under the specification \(line \d+: 'VDD vdd 0 DC 1\.0'"),
+    ("prbs deck with another load", _edit("prbs/deck.cir", lambda t: re.sub(r"(?m)^Cmod out 0 \S+", "Cmod out 0 5e-15", t)),
+     r"the deck .*prbs/deck\.cir is not the bench's under the specification \(line \d+: 'Cmod out 0 5e-15'"),
+    ("prbs deck at 125 degC", _edit("prbs/deck.cir", lambda t: t.replace("\n.temp 27\n", "\n.temp 27\n.TEMP 125\n")),
+     r"the deck's temperature is \['27', '125'\]"),
+    ("tran with a suffix", _edit("prbs/deck.cir", lambda t: re.sub(r"(?m)^tran \S+ (\S+) 0 \S+", r"tran 2p \1 0 2p", t)),
+     r"the deck's transient \(tran 2p"),
+]
+
+
+@pytest.mark.parametrize("what,damage,match", FILE_DAMAGES, ids=[d[0] for d in FILE_DAMAGES])
+def test_a_run_whose_files_are_not_one_bench_run_fails(inputs, capsys, what, damage, match):
+    damage(inputs["raws"]["schematic"].parent.parent)
+    rc = run_check(inputs)
+    out = capsys.readouterr().out
+    assert rc == 1 and re.search(rf"FAIL: schematic: .*{match}", out), out
+
+
+@pytest.mark.parametrize("part", ["op_vip_high", "op_vip_low", "post"])
+def test_a_run_without_a_deck_stops_the_check(inputs, part):
+    (inputs["raws"]["schematic"].parent.parent / part / "deck.cir").unlink()
+    with pytest.raises(CheckError, match=f"missing"):
+        run_check(inputs)
+
+
+def test_a_run_at_a_commit_the_repository_does_not_have_fails(tmp_path, synthetic, capsys, monkeypatch):
+    """A whole run made consistently under a commit name that is no commit here (its decks, raw
+    files and report agree with each other): the commit it names must be the repository's."""
+    monkeypatch.setattr(bench, "commit", lambda: "0000000dec0y")
+    rep, raw, _ = synthetic_schematic(tmp_path)
+    monkeypatch.undo()
+    rc, out = check_schematic(synthetic, tmp_path, rep, raw), capsys.readouterr().out
+    assert rc == 1 and "FAIL: schematic: the commit 0000000dec0y that" in out and \
+        "is not a commit of this repository" in out, out
+
+
+@pytest.mark.parametrize("k,v", [("stop", "1.39e-08 s"), ("max_step", None), ("vth", True)])
+def test_a_report_condition_that_is_not_a_number_stops_the_check(inputs, k, v):
+    rep = json.loads(inputs["reports"]["schematic"].read_text())
+    rep["run"][k] = v
+    write_json(inputs["reports"]["schematic"], rep)
+    with pytest.raises(CheckError, match=f"run.{k} is not a number"):
+        run_check(inputs)
+
+
+def test_a_report_without_a_condition_stops_the_check(inputs):
+    rep = json.loads(inputs["reports"]["schematic"].read_text())
+    del rep["run"]["max_step"]
+    write_json(inputs["reports"]["schematic"], rep)
+    with pytest.raises(CheckError, match="garbled report: missing or bad 'max_step'"):
+        run_check(inputs)
+
+
+def test_a_garbled_number_in_a_log_stops_the_check(inputs):
+    """'1.19e+00#%garbled' is not read as 1.19: the measure has no value, and the check stops."""
+    _edit("post/ngspice.log", lambda t: re.sub(r"(?m)^(svop0\s+=\s+\S+)$", r"\1#%garbled%!", t))(
+        inputs["raws"]["schematic"].parent.parent)
+    with pytest.raises(CheckError, match="no value and no failure for 'svop0'"):
+        run_check(inputs)
+
+
+def test_a_check_that_crashes_fails_and_still_prints_the_unmet_list(inputs, capsys, monkeypatch):
+    def boom(*a, **k):
+        raise ZeroDivisionError("planted in the test")
+    monkeypatch.setattr(check, "remeasure", boom)
+    rc = check.main(cli_args(inputs))
+    cap = capsys.readouterr()
+    assert rc == 1 and "error: the check crashed (ZeroDivisionError: planted in the test)" in cap.err
+    assert "Unmet list (" in cap.out and "spec check: pass" not in cap.out
 
 
 @pytest.mark.parametrize("part,what", [("prbs/deck.cir", "the deck of the PRBS run is missing"),

@@ -161,6 +161,57 @@ def test_check_fails_on_an_extraction_of_another_layout(damaged, fault_dir):
     assert p.returncode != 0 and "FAIL: extracted: the extraction" in p.stdout and "not of the layout" in p.stdout, p.stdout
 
 
+@pytest.fixture
+def extraction_copy(fault_dir, bench_extracted):
+    """A copy of the extraction and of kpex's output beside it, as `make pex` left them."""
+    src = BUILD / "pex" / "ls_b"
+    shutil.copytree(src / "kpex", fault_dir / "kpex")
+    shutil.copy(src / "ls_b_extracted.spice", fault_dir)
+    return fault_dir / "ls_b_extracted.spice"
+
+
+def _kpex(path):
+    from nss import check
+    return check.kpex_problems("extracted", path, path.read_text())
+
+
+def test_the_extraction_is_kpexs_output_finished(extraction_copy):
+    assert _kpex(extraction_copy) == []
+
+
+def _forged_schematic(path):
+    from nss import netlist
+    head = path.read_text().split("\n", 2)[:2]
+    path.write_text("\n".join(head) + "\n" + netlist.render("spice"))
+
+
+def _no_capacitors(path):
+    path.write_text("".join(ln for ln in path.read_text().splitlines(keepends=True) if not ln.startswith("C")))
+
+
+def _lvs_log_without_match(path):
+    log = path.parent / "kpex" / "ls_b__ls_b" / "ls_b_lvs.log"
+    log.write_text(log.read_text().replace("Congratulations! Netlists match.", ""))
+
+
+def _no_kpex_folder(path):
+    shutil.rmtree(path.parent / "kpex")
+
+
+# an 'extraction' that is not kpex's: each must fail the binding, by name
+FORGERIES = [("a schematic under copied source lines", _forged_schematic, "is not the finishing of kpex's output"),
+             ("parasitic capacitors removed", _no_capacitors, "is not the finishing of kpex's output"),
+             ("kpex's LVS without its match line", _lvs_log_without_match, "does not say the netlists match"),
+             ("no kpex output beside it", _no_kpex_folder, "has no kpex output beside it")]
+
+
+@pytest.mark.parametrize("what,forge,match", FORGERIES, ids=[f[0] for f in FORGERIES])
+def test_an_extraction_that_is_not_kpexs_fails(extraction_copy, what, forge, match):
+    forge(extraction_copy)
+    got = _kpex(extraction_copy)
+    assert len(got) == 1 and match in got[0], got
+
+
 @pytest.mark.parametrize("target,var", [("drc", "GDS"), ("lvs", "GDS"), ("lvs", "CDL"), ("pex", "GDS")])
 def test_gate_fails_on_a_missing_input(target, var, fault_dir, layout):
     p = make(target, f"{var}={fault_dir / 'missing.gds'}")

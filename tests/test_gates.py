@@ -14,6 +14,8 @@ import pytest
 
 from conftest import BUILD, FAULTS, make
 
+ROOT_CASES = FAULTS.parent
+
 OUT = BUILD / "faults"
 
 
@@ -95,29 +97,81 @@ def test_netlist_faults_fail_lvs(layout, name, why):
         assert s["kit_status"] == "PASS" and s["port_order"], s
 
 
-def test_cdl_fingers_sums_parallel_lines_and_refuses_unreadable_ones(tmp_path):
-    from verification import lvs as lvsmod
-    p = tmp_path / "x.cdl"
-    p.write_text(".subckt x a b c d\nMA1 a g s b sg13_lv_nmos W=4u L=0.13u ng=2 m=1\n"
-                 "MA2 s g a b sg13_lv_nmos W=6u\n+ L=0.13u ng=3\nMB a g s b sg13_lv_nmos W=1u L=0.5u ng=1 m=2\n"
-                 "MC a h s b sg13_lv_nmos W=1u L=0.13u\nCC1 a b cap_cmim w=1u l=1u m=1\n.ends\n")
-    # A1 and A2 are in parallel (drain and source swapped): 5 fingers each way; B has another L
-    assert lvsmod.cdl_fingers(p) == {"A1": 5, "A2": 5, "B": 2, "C": 1}
-    # L written two ways is one L (the deck reads values): 130n and 0.13u lines are in parallel
-    p.write_text(".subckt x a b\nMA1 a g s b sg13_lv_nmos W=4u L=0.13u ng=2.0\nMA2 a g s b sg13_lv_nmos W=4u L=130n ng=3\n.ends\n")
-    assert lvsmod.cdl_fingers(p) == {"A1": 5, "A2": 5}
+# netlist faults that the kit deck passes and that only the LVS gate's reading of the netlist (as
+# KLayout reads it) can see: (patch, the gate's complaint, the device it names)
+READING_FAULTS = [("cdl_i1n_m2", "lines", "I1N"), ("cdl_i1n_unequal_fingers", "lines", "I1N"),
+                  ("cdl_i1n_parallel_upper_case", "fingers", "I1N"),
+                  ("cdl_i3n_ng_on_indented_continuation", "fingers", "I3N"),
+                  ("cdl_i3n_ng_before_comment", "fingers", "I3N"), ("cdl_i1n_junctions_stated", "junctions", "I1N"),
+                  ("cdl_iso1_ap_not_wl", "a=", "ISO1"), ("cdl_i1n_decoy_after_end", "fingers", "I1N"),
+                  ("cdl_i1n_decoy_subckt", "fingers", "I1N")]
 
 
-@pytest.mark.parametrize("bad", ["ng=two", "ng=2.5", "m=1.5", "ng=0", "m=0", "L=x"])
-def test_cdl_fingers_refuses_a_count_that_is_not_whole_or_unreadable(tmp_path, bad):
-    """A count that cannot be made, or is not a whole number, stops the gate (never truncated)."""
+@pytest.fixture(scope="module")
+def reading_runs(layout):
+    """Each READING_FAULTS netlist through the LVS gate, two at a time: {patch: (process, summary)}."""
+    from concurrent.futures import ThreadPoolExecutor
+    cdls = {name: cdl_fault(layout, name) for name, _, _ in READING_FAULTS}
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        return dict(zip(cdls, ex.map(lambda c: lvs(layout["gds"], c), cdls.values())))
+
+
+@pytest.mark.parametrize("name,what,device", READING_FAULTS, ids=[f[0] for f in READING_FAULTS])
+def test_a_netlist_the_kit_deck_passes_fails_the_gate_naming_the_device(reading_runs, name, what, device):
+    p, s = reading_runs[name]
+    assert p.returncode != 0 and s["verdict"] == "FAIL", s
+    assert s["kit_status"] == "PASS" and s["mismatches"] == [], s
+    hits = [x for x in s["size_mismatches"] if device in x and what in x]
+    assert len(hits) >= 1 and len({x.split(":")[0] for x in s["size_mismatches"]}) == 1, s
+
+
+def test_a_netlist_with_the_device_in_a_subcircuit_passes(layout):
+    """The same device written inside a subcircuit called once: the deck flattens it, and so does
+    the gate's reading, so the electrically identical netlist passes."""
+    patch = ROOT_CASES / "lvs" / "cdl_i1n_in_a_subcircuit.patch"
+    assert patch.read_text().startswith("TEST INPUT, not a bug")
+    OUT.mkdir(parents=True, exist_ok=True)
+    dst = OUT / "cdl_i1n_in_a_subcircuit.cdl"
+    shutil.copy(layout["cdl"], dst)
+    subprocess.run(["patch", "--no-backup-if-mismatch", "-s", str(dst)], stdin=patch.open(), check=True)
+    p, s = lvs(layout["gds"], dst)
+    assert p.returncode == 0 and s["verdict"] == "PASS", s
+
+
+def _read(tmp_path, text):
     from verification import lvs as lvsmod
     p = tmp_path / "x.cdl"
-    line = "MA1 a g s b sg13_lv_nmos W=4u L=0.13u ng=2 m=1"
+    p.write_text(text)
+    return lvsmod.cdl_devices(p, "x")
+
+
+def test_the_gates_reading_follows_klayouts(tmp_path):
+    """Lines in parallel (drain and source swapped, nets in any case) share a key; L is read by
+    value; a continuation line and a comment are read as KLayout reads them; lines after '.end'
+    and in other subcircuits are not the block's."""
+    devs, boxes, problems = _read(tmp_path, ".subckt x a b c d\nMA1 a g s b sg13_lv_nmos W=4u L=0.13u ng=2 m=1\n"
+                                  "MA2 S G A B sg13_lv_nmos W=6u\n   + L=130n ng=3 ; ng=1\n"
+                                  "MB a g s b sg13_lv_nmos W=1u L=0.5u ng=1 m=2\nCC1 a b cap_cmim w=1u l=1u m=1\n"
+                                  "DISO a t b isolbox l=2u w=3u\n.ends\n.subckt y a\nMA1 a a a a sg13_lv_nmos W=1u L=1u\n"
+                                  ".ends\n.end\nMA1 a b c d sg13_lv_nmos W=1u L=1u ng=9\n")
+    by = {d["name"]: d for d in devs}
+    assert set(by) == {"A1", "A2", "B"} and problems == []
+    assert by["A1"]["key"] == by["A2"]["key"] != by["B"]["key"]
+    assert (by["A2"]["ng"], by["B"]["m"], by["A1"]["junctions"]) == (3, 2, {})
+    assert boxes == [("ISO", {"L": pytest.approx(2e-6), "W": pytest.approx(3e-6)})]
+
+
+@pytest.mark.parametrize("bad", ["ng=2.5", "m=1.5", "ng=0", "m=0"])
+def test_the_gates_reading_refuses_a_count_that_is_not_whole(tmp_path, bad):
+    """A count that is not a whole number of at least 1 is named (the gate then stops, never truncates)."""
     key = bad.split("=")[0]
-    p.write_text(".subckt x a b\n" + re.sub(rf"\b{key}=\S+", bad, line) + "\n.ends\n")
+    line = re.sub(rf"\b{key}=\S+", bad, "MA1 a g s b sg13_lv_nmos W=4u L=0.13u ng=2 m=1")
+    assert any(f"A1: {key}=" in x for x in _read(tmp_path, ".subckt x a b\n" + line + "\n.ends\n")[2])
+
+
+def test_the_gates_reading_stops_on_a_netlist_klayout_cannot_read(tmp_path):
     with pytest.raises(SystemExit):
-        lvsmod.cdl_fingers(p)
+        _read(tmp_path, ".subckt x a b\nMA1 a g s b sg13_lv_nmos W=4u L=0.13u ng=two\n.ends\n")
 
 
 @pytest.mark.parametrize("key", ["ngn", "ngp"])
@@ -131,3 +185,13 @@ def test_the_layout_refuses_a_latch_it_cannot_wire(monkeypatch, tmp_path, key):
     monkeypatch.setattr(ls_b.netlist, "load_sizing", lambda: s)
     with pytest.raises(SystemExit, match=rf"latch\.{key} = 2 .* one finger only"):
         ls_b.Layout(tmp_path)
+
+
+def test_the_layout_is_the_same_bytes_each_time(tmp_path):
+    """No time stamps in the GDS: the extraction's record of its layout (sha256) holds until the
+    drawing changes, and a layout drawn again is not taken for another one."""
+    from layout import ls_b
+    for d in ("a", "b"):
+        lay = ls_b.Layout(tmp_path / d).build()
+        lay.k.write(tmp_path / d / "ls_b.gds")
+    assert (tmp_path / "a" / "ls_b.gds").read_bytes() == (tmp_path / "b" / "ls_b.gds").read_bytes()

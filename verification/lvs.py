@@ -7,13 +7,14 @@ run_lvs.py exits 0 on a mismatch, so the verdict is all of:
   1. its log says 'Congratulations! Netlists match.' and its summary Status is PASS;
   2. every circuit, net, device and pin pair of the .lvsdb cross-reference is a Match, each matched
      pin pair carries the same name on both sides (the xref alone says Match when two pins' names are
-     swapped), and matched devices agree in size (MOS W and L, cap_cmim w and l, isolbox a and p)
-     and, for MOS, in finger count: the deck merges a layout's fingers into one device and compares
-     W x m and L only, so a netlist with another ng passes it, although the kit's models then
-     derive junction areas and perimeters for a device that is not the drawn one. The layout's
-     count is the merged device's parts (its combined abstracts plus one); the netlist's is ng x m
-     summed over the CDL lines in parallel with the matched one (same model, L, gate, bulk and
-     source/drain nets: what the deck merges on its side);
+     swapped), and matched devices agree in size (MOS W and L, cap_cmim w and l, isolbox a and p).
+     The deck merges a layout's fingers into one device and compares W x m and L only, and reads
+     an isolbox's a and p where the line states them; the kit's models derive a MOS line's
+     junctions from its ng (unless as/ad/ps/pd are given) and simulate an isolbox from its w and l.
+     So, from the netlist as KLayout's own SPICE reader reads it (continuations, comments, case,
+     subcircuits flattened): each matched MOS is one line with m=1, ng equal to the drawn fingers
+     (the merged layout device's combined abstracts plus one) and no junction parameters; each
+     isolbox line's stated a and p are its w x l and 2 (w + l);
   3. port order: the CDL's .subckt line lists the ports in the specification's interface order (the
      deck matches pins by name, so a swap there would pass it while every bench that instantiates
      the block by position is wired wrongly);
@@ -48,53 +49,128 @@ def name(o):
     return o.expanded_name() if hasattr(o, 'expanded_name') else o.name
 
 
-MOS_LINE = re.compile(r'^M(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)(.*)$', re.I)
+class _Reader(db.NetlistSpiceReaderDelegate):
+    """KLayout's SPICE reader, as the kit deck runs it (continuation and comment lines, case, '.end',
+    subcircuits and their scope read by the same engine), keeping what the deck drops: each MOS
+    line's ng, m and junction parameters, and each isolbox's w and l beside its a and p. Like the
+    kit's reader, an isolbox 'D' line is read with three nodes."""
 
+    def __init__(self):
+        super().__init__()
+        self.problems, self.isolboxes = [], []
 
-SUFFIX = {'t': 1e12, 'g': 1e9, 'meg': 1e6, 'k': 1e3, 'm': 1e-3, 'u': 1e-6, 'n': 1e-9, 'p': 1e-12, 'f': 1e-15}
-
-
-def spice_number(text):
-    """A SPICE value with its scale suffix ('0.13u', '130n', '1.3e-7', '2'); ValueError otherwise."""
-    m = re.fullmatch(r'([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?[a-z]*', text.strip().lower())
-    if not m:
-        raise ValueError(f'not a number: {text!r}')
-    return float(m.group(1)) * SUFFIX.get(m.group(2) or '', 1.0)
-
-
-def count(text):
-    """A device count (ng, m): a whole number of at least 1, written '5', '5.0' or '5e0'."""
-    v = spice_number(text)
-    if v != int(v) or v < 1:
-        raise ValueError(f'{text!r} is not a whole count of at least 1')
-    return int(v)
-
-
-def cdl_fingers(cdl):
-    """{device name (upper case, without the M): fingers} from the CDL's MOS lines: ng x m summed
-    over the lines in parallel with it (same model, L, gate, bulk and source/drain pair), as the
-    deck merges them on its side. A MOS line whose ng, m or L cannot be read, or whose ng or m is
-    not a whole count, fails: a count that cannot be made is never a pass."""
-    text = re.sub(r'\n\+', ' ', Path(cdl).read_text())          # continuation lines
-    lines = []
-    for ln in text.splitlines():
-        m = MOS_LINE.match(ln.strip())
-        if not m:
-            continue
-        name, d, g, s_, b, model, rest = m.groups()
-        params = {k.lower(): v for k, v in re.findall(r'(\w+)\s*=\s*(\S+)', rest)}
+    def parse_element(self, s, element):
+        if element == 'D' and 'isolbox' in s.lower():
+            element = 'Q'
         try:
-            ng, mult = count(params.get('ng', '1')), count(params.get('m', '1'))
-            l = round(spice_number(params['l']) * 1e12)         # L in pm: 0.13u and 130n alike
-        except (KeyError, ValueError) as e:
-            fail(f'{cdl}: MOS line {name}: ng, m or L unreadable ({e}): {ln.strip()}')
-        lines.append((name.upper(), (model.lower(), l, g, b, frozenset((d, s_))), ng * mult))
-    return {name: sum(f for _, k2, f in lines if k2 == key) for name, key, _ in lines}
+            return super().parse_element(s, element)
+        except RuntimeError:
+            # as the kit's reader: a C, R or L line without a value (cap_cmim w l) gets a dummy one
+            if element in 'CRL':
+                return super().parse_element(f'{s} {element}={"1e-18" if element == "C" else "0"}', element)
+            raise
+
+    def element(self, circuit, el, name, model, value, nets, params):
+        nl = circuit.netlist()
+        model = model.lower()
+        if el == 'M':
+            cls = nl.device_class_by_name(model)
+            if cls is None:
+                cls = db.DeviceClassMOS4Transistor()
+                cls.name = model
+                for q in ('NG', 'MULT', 'AS', 'AD', 'PS', 'PD'):
+                    cls.add_parameter(db.DeviceParameterDefinition(q, q, 0.0, False))
+                nl.add(cls)
+            d = circuit.create_device(cls, name)
+            for t, n in zip('DGSB', nets):
+                d.connect_terminal(t, n)
+            for q in ('NG', 'M'):
+                v = params.get(q, 1.0)
+                if v != int(v) or v < 1:
+                    self.problems.append(f'{circuit.name}/{name}: {q.lower()}={v:g} is not a whole count of at least 1')
+            d.set_parameter('L', params.get('L', 0.0) * 1e6)
+            d.set_parameter('W', params.get('W', 0.0) * 1e6)
+            d.set_parameter('NG', params.get('NG', 1.0))
+            d.set_parameter('MULT', params.get('M', 1.0))
+            for q in ('AS', 'AD', 'PS', 'PD'):
+                d.set_parameter(q, params.get(q, 0.0))
+        elif model.startswith('isolbox'):
+            self.isolboxes.append((circuit.name, name, dict(params)))
+        return True
 
 
-def compare_report(lvsdb, fingers=None):
-    """Every pair that is not a Match, pin pairs whose names differ, and size disagreements
-    (with `fingers`, cdl_fingers() of the netlist, also each MOS's finger count)."""
+def cdl_devices(cdl, top):
+    """(MOS devices, isolbox lines, problems) of the CDL's top circuit as KLayout reads it, its
+    subcircuits flattened into it: each MOS {'name', 'key', 'ng', 'm', 'w', 'junctions'}, where
+    'key' is what makes lines parallel for the deck (model, L, gate, bulk, source/drain pair)."""
+    reader = _Reader()
+    netlist = db.Netlist()
+    try:
+        netlist.read(str(cdl), db.NetlistSpiceReader(reader))
+    except RuntimeError as e:
+        fail(f'{cdl}: KLayout cannot read it: {e}')
+    c = netlist.circuit_by_name(top.upper()) or netlist.circuit_by_name(top)
+    if c is None:
+        fail(f'{cdl}: no .subckt {top}')
+    for sub in list(netlist.each_circuit()):
+        if sub.name not in (c.name, '.TOP') and sub.has_refs():
+            netlist.flatten_circuit(sub)
+    devs = []
+    for d in c.each_device():
+        net = {t: (d.net_for_terminal(t).expanded_name() if d.net_for_terminal(t) else None) for t in 'DGSB'}
+        key = (d.device_class().name, round(d.parameter('L') * 1e6), net['G'], net['B'],
+               frozenset((net['D'], net['S'])))
+        devs.append(dict(name=d.expanded_name().upper(), key=key, ng=int(d.parameter('NG')),
+                         m=int(d.parameter('MULT')), w=d.parameter('W'),
+                         junctions={q.lower(): d.parameter(q) for q in ('AS', 'AD', 'PS', 'PD') if d.parameter(q)}))
+    boxes = [(n, p) for circ, n, p in reader.isolboxes if circ == c.name]
+    return devs, boxes, reader.problems
+
+
+def mos_problems(devs, cls, a, b, nl):
+    """The matched layout device `a` (nl fingers) against the netlist lines in parallel with the
+    schematic device `b`: one line, m=1, ng the drawn fingers, no junction parameters stated. The
+    kit's models derive a line's junction areas and perimeters from its ng (unless as/ad/ps/pd are
+    given), so any other description simulates a device that is not the drawn one."""
+    me = next((x for x in devs if x['name'] == name(b).upper()), None)
+    tag = f'{cls} {name(a)}/{name(b)}'
+    if me is None:
+        return [f'{tag} fingers: layout {nl} schematic None (the device is not in the netlist as read)']
+    group = [x for x in devs if x['key'] == me['key']]
+    ns = sum(x['ng'] * x['m'] for x in group)
+    if ns != nl:
+        return [f'{tag} fingers: layout {nl} schematic {ns}']
+    out = []
+    if len(group) > 1 or me['m'] != 1:
+        out.append(f'{tag} lines: drawn as one device of {nl} fingers, the netlist gives '
+                   f'{", ".join(x["name"] + " ng=" + str(x["ng"]) + " m=" + str(x["m"]) for x in group)}; '
+                   f'the model derives each line\'s junctions from its own ng: write one line with ng={nl} m=1')
+    for x in group:
+        if x['junctions']:
+            out.append(f'{tag} junctions: the netlist states {x["junctions"]} for {x["name"]}; the kit deck '
+                       f'does not compare them with the layout (leave them out: the model derives them from ng)')
+    return out
+
+
+def isolbox_problems(boxes):
+    """An isolbox line's a and p (the deck compares those) must be its w x l and 2 (w + l) (the
+    simulation uses those) where both are stated."""
+    out = []
+    for n, p in boxes:
+        w, l = p.get('W'), p.get('L')
+        if w is None or l is None:
+            continue
+        for q, want, f, unit in (('A', w * l, 1e12, 'um2'), ('P', 2 * (w + l), 1e6, 'um')):
+            if q in p and abs(p[q] - want) > TOL * max(abs(want), 1e-30):
+                out.append(f'isolbox {n}: {q.lower()}={p[q] * f:g} {unit} stated, but its w x l = {w * 1e6:g} x '
+                           f'{l * 1e6:g} um gives {want * f:g} {unit}: the deck compares a and p, the simulation '
+                           f'uses w and l')
+    return out
+
+
+def compare_report(lvsdb, cdl_devs=None):
+    """Every pair that is not a Match, pin pairs whose names differ, and size disagreements (with
+    `cdl_devs`, cdl_devices()[0] of the netlist, also each MOS's fingers, lines and junctions)."""
     lvs = db.LayoutVsSchematic()
     lvs.read(str(lvsdb))
     x = lvs.xref()
@@ -115,11 +191,8 @@ def compare_report(lvsdb, fingers=None):
                     bad.append(f'pin layout={name(a)} schematic={name(b)}: names differ')
                 elif kind == 'devices':
                     cls = a.device_class().name.lower()
-                    if fingers is not None and cls.startswith(('sg13_lv_', 'sg13_hv_')):
-                        nl = 1 + len(list(a.each_combined_abstract()))
-                        ns = fingers.get(name(b).upper())
-                        if ns != nl:
-                            sizes.append(f'{cls} {name(a)}/{name(b)} fingers: layout {nl} schematic {ns}')
+                    if cdl_devs is not None and cls.startswith(('sg13_lv_', 'sg13_hv_')):
+                        sizes += mos_problems(cdl_devs, cls, a, b, 1 + len(list(a.each_combined_abstract())))
                     for pre, params in SIZES.items():
                         if cls.startswith(pre):
                             for q in params:
@@ -197,7 +270,11 @@ def run(gds, cdl, top, run_dir, ports):
     if rc != 0 or status is None or not lvsdb.is_file() or matched == mismatch_line:
         fail(f'run_lvs.py gave no verdict (rc={rc}, status={status}, match line {matched}, '
              f'mismatch line {mismatch_line}); see {run_dir / "run_lvs.out"}')
-    bad, sizes, n = compare_report(lvsdb, cdl_fingers(cdl))
+    devs, boxes, unreadable = cdl_devices(cdl, top)
+    if unreadable:
+        fail(f'{cdl}: ' + '; '.join(unreadable) + ': a count that cannot be made is never a pass')
+    bad, sizes, n = compare_report(lvsdb, devs)
+    sizes += isolbox_problems(boxes)
     order = port_order(cdl, top, ports)
     boxes, tubs = tub_ties(gds, top)
     ok = status == 'PASS' and matched and not bad and not sizes and not order and not tubs

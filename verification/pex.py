@@ -97,10 +97,10 @@ def parse(text, top):
     return ports, dict(kinds), use
 
 
-def expected_devices(cdl):
+def expected_devices(cdl_text):
     """Device counts by model in the CDL given to kpex (one line per finger)."""
     n = defaultdict(int)
-    for ln in Path(cdl).read_text().splitlines():
+    for ln in cdl_text.splitlines():
         t = ln.split()
         if t and t[0][0] in 'MCD' and len(t) >= 4:
             model = next((x for x in t[3:] if x.startswith(('sg13_', 'cap_', 'isolbox'))), None)
@@ -174,6 +174,30 @@ def devices(text, top, ports):
     return devs
 
 
+def tubs_of(text, top, cdl_text):
+    """The nBuLay tub nodes of kpex's netlist: the capacitor-only inner nodes, one per isolbox of
+    the CDL, each anonymous; anything else fails (a floating node would be tied wrongly)."""
+    kports, kinds, use = parse(text, top)
+    want = expected_devices(cdl_text)
+    tubs = sorted(n for n, k in use.items() if k == {'C'} and n not in kports)
+    if len(tubs) != want.get('isolbox', 0) or not all(re.fullmatch(r'\\?\$I\d+', n) for n in tubs):
+        fail(f'capacitor-only nodes {tubs}: expected one anonymous tub per isolbox '
+             f'({want.get("isolbox", 0)}); a floating node would be tied wrongly')
+    return tubs
+
+
+def finish(text, top, ports_spec, cdl_text):
+    """kpex's netlist `text` made into the bench's extracted netlist (below the source lines): its
+    devices checked against the CDL it was matched to, the tubs tied, the wrapper added. The spec
+    check calls it again to show that an extraction file is kpex's output, finished."""
+    kinds = parse(text, top)[1]
+    want = expected_devices(cdl_text)
+    got = {k: v for k, v in kinds.items() if k not in ('R', 'C')}
+    if got != want:
+        fail(f'kpex devices {got} differ from the CDL {want} (a capacitor dropped? see kpex log)')
+    return wrap(text, top, ports_spec, tubs_of(text, top, cdl_text))
+
+
 def run(gds, cdl, top, run_dir, ports_spec):
     exe = kpex_exe()
     gds, cdl = need_file(gds, 'GDS'), need_file(cdl, 'CDL netlist for kpex')
@@ -196,18 +220,13 @@ def run(gds, cdl, top, run_dir, ports_spec):
     if not spice.is_file():
         fail(f'kpex wrote no netlist {spice}')
     text = spice.read_text()
-    kports, kinds, use = parse(text, top)
-    want = expected_devices(cdl)
-    got = {k: v for k, v in kinds.items() if k not in ('R', 'C')}
-    if got != want:
-        fail(f'kpex devices {got} differ from the CDL {want} (a capacitor dropped? see kpex log)')
-    tubs = sorted(n for n, k in use.items() if k == {'C'} and n not in kports)
-    if len(tubs) != want.get('isolbox', 0) or not all(re.fullmatch(r'\\?\$I\d+', n) for n in tubs):
-        fail(f'capacitor-only nodes {tubs}: expected one anonymous tub per isolbox '
-             f'({want.get("isolbox", 0)}); a floating node would be tied wrongly')
+    kinds = parse(text, top)[1]
+    body = finish(text, top, ports_spec, cdl.read_text())
     dst = run_dir / f'{top}_extracted.spice'
     head = [SOURCE_GDS.format(sha256(gds), gds), SOURCE_CDL.format(sha256(cdl), cdl)]
-    dst.write_text('\n'.join(head) + '\n' + wrap(text, top, ports_spec, tubs))
+    dst.write_text('\n'.join(head) + '\n' + body)
+    got = {k: v for k, v in kinds.items() if k not in ('R', 'C')}
+    tubs = tubs_of(text, top, cdl.read_text())
     summary = dict(gds=str(gds), cdl=str(cdl), top=top, netlist=str(dst), devices=got,
                    resistors=kinds.get('R', 0), capacitors=kinds.get('C', 0), tubs_tied=tubs,
                    seconds=round(dt, 1), kpex_lvs='match', engine='kpex 2.5D RC, blackbox cap_cmim')

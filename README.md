@@ -88,17 +88,24 @@ conditions of the specification (mid-level 1.5 Vdd, rate, bits, Vdd), and fails 
 differs in any field, naming it; it also fails unless the run is those conditions (the raw file's
 rails and input edges, the deck's corner sections and temperature), the DUT that the deck ran is
 its netlist's now (the schematic as the template renders it; for the extracted run, the extraction
-file, which names by sha256 the GDS whose area the check judges and the kpex CDL that renders now),
-the report names the folders that were read, and its commit is the one each raw file carries in its
-title. The table prints the re-made figures, and each run's folder and commit as the raw files give
+file, which must be kpex's output beside it as `verification/pex.py` finishes it, and which names by
+sha256 the GDS whose area the check judges and the kpex CDL that renders now), every deck of the run
+is the bench's own rendering under the specification (load, sources, supplies, corner, measures),
+each raw file and log was made by its deck (the deck's title carries a hash of its other lines, and
+ngspice writes the title into both), the report names the folders that were read, and its commit
+is the one each raw file carries in its title and a commit of this repository. The table prints the re-made figures, and each run's folder and commit as the raw files give
 them.
 
 The layout is DRC clean on the kit's full deck (density off: there is no tile yet) and LVS clean
 against the netlist: pins, devices and nets match, and matched devices agree in size (MOS W and L,
-cap_cmim w and l, isolbox a and p) and in MOS finger count. The kit's deck merges a layout's fingers
-into one device and compares W x m and L only, so the LVS gate counts fingers itself: the merged
-layout device's parts against ng x m of the netlist lines in parallel with it (a count that is not
-a whole number, or cannot be read, stops the gate).
+cap_cmim w and l, isolbox a and p) and in how the netlist states each MOS. The kit's deck merges a
+layout's fingers into one device and compares W x m and L only, while the kit's models derive a
+line's junctions from its ng; so the LVS gate reads the netlist as KLayout's own SPICE reader does
+(continuation and comment lines, case, subcircuits) and requires each drawn MOS to be one line with
+m=1, ng equal to the drawn fingers (the merged layout device's parts) and no stated as/ad/ps/pd,
+and each isolbox line's stated a and p to be its w x l and 2 (w + l); a count that is not a whole
+number, or a netlist KLayout cannot read, stops the gate. Each of these has a planted netlist in
+`tests/cases/faults/` that the kit deck passes and the gate must fail (`tests/test_gates.py`).
 
 ## Layout of the repository
 
