@@ -52,9 +52,9 @@ goes through the same gate (the tests do exactly that).
 
 ## The spec check (schematic and extracted, side by side)
 
-`make` (the whole path, 3 min 40 s on this machine) at commit 4d68aeb, 2026-12-17. The commit of
-each run is in its raw files' titles and in the check's output. A row stated for "the output" gives
-the worse output, named:
+`make` (the whole path) at commit 72539f1, 2026-12-17 (the same figures as at 4d68aeb, the commit of
+the second sizing). The commit of each run is in its raw files' titles and in the check's output. A
+row stated for "the output" gives the worse output, named:
 
 | row | limit | schematic | extracted |
 |---|---|---|---|
@@ -155,7 +155,8 @@ sections; `nss/ngspice.py` runs ngspice and reads its raw files itself). Tools: 
   first sizing's netlist: where a line they change has moved on (I1P is now 20 um in 10 fingers),
   the test makes the patch's own change (its ng) on the device's current line.
 * **Time.** `../shared/tools/ci-local --ref work` (a fresh clone, empty HOME, pinned to two cores)
-  on commit bc183e2: green in 301 s, venvs included; pytest 259 s for 536 tests. The heavy parts:
-  the KLayout DRC runs (about 20 s each), the LVS runs (about 5 s each, thirteen of them), one
-  extraction of about 20 s, the schematic bench of about 15 s, the extracted one of about 100 s and
-  the two c-vom-eye case benches of about 15 s, each run once per session.
+  on commit 72539f1: green in 361 s, venvs included; pytest 330 s for 588 tests. The heavy parts:
+  the KLayout DRC runs (about 20 s each), the LVS runs (about 5 s each, about two dozen of them,
+  the netlist-reading faults two at a time), one extraction of about 20 s, the schematic bench of
+  about 15 s, the extracted one of about 100 s and the two c-vom-eye case benches of about 15 s,
+  each run once per session.
