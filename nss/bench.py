@@ -372,7 +372,10 @@ def _log(folder: Path) -> str:
     path = Path(folder) / "ngspice.log"
     if not path.is_file():
         raise BenchError(f"{path}: the log of the run is missing: ngspice's own measures are unknown")
-    return path.read_text()
+    try:
+        return path.read_text()
+    except UnicodeDecodeError as e:
+        raise BenchError(f"{path}: the log of the run is not text ({e.reason} at byte {e.start})") from None
 
 
 def overstress(plan: Plan, raw: ngspice.Raw) -> dict:
@@ -443,7 +446,11 @@ def _ngspice_figures(plan: Plan, folders: dict, per: dict, win: tuple) -> tuple[
     post deck must be the one these times make: else its values are of other samples)."""
     mv = parse_meas(_log(folders["prbs"]), [ln.split()[2] for ln in prbs_meas(plan) if ln.startswith("meas")])
     deck = folders["post"] / "deck.cir"
-    if not deck.is_file() or deck.read_text() != post_deck(POST_RAW, post_inputs(plan, per), win):
+    try:
+        text = deck.read_text() if deck.is_file() else None
+    except UnicodeDecodeError:
+        text = None
+    if text != post_deck(POST_RAW, post_inputs(plan, per), win):
         raise BenchError(f"{deck}: missing, or not the post pass of this transient's eye (its sample times "
                          f"and windows)")
     names = [f"s{o}{k}" for o in plan.outputs for k in range(len(per[o]["eye"]["sample_times"]))]

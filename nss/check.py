@@ -151,6 +151,16 @@ SUPPLY_TOL = 1e-6          # V: the rails are ideal DC sources
 EDGE_TOL = 0.1e-12         # s: the ideal source crosses its mid-level at t0 + k UI
 
 
+def text_of(path: Path, what: str) -> str:
+    """A text input of the check; one that cannot be read as text stops the check, naming it."""
+    try:
+        return Path(path).read_text()
+    except UnicodeDecodeError as e:
+        raise CheckError(f"{path}: {what} is not text ({e.reason} at byte {e.start})") from None
+    except OSError as e:
+        raise CheckError(f"{path}: {what} cannot be read ({e.strerror})") from None
+
+
 def run_folders(raw_path: Path) -> dict:
     """The folders of the run whose PRBS raw file is `raw_path` (<run>/prbs/out.raw): the
     operating points, the transient and the post pass are its siblings."""
@@ -189,7 +199,7 @@ def remeasure(raw_path: Path, cond, netlist: str) -> tuple[dict, dict, dict]:
     deck_path = raw_path.parent / "deck.cir"
     if not deck_path.is_file():
         raise CheckError(f"{deck_path}: the deck of the PRBS run is missing: the devices it held are unknown")
-    deck = deck_path.read_text()
+    deck = text_of(deck_path, "the PRBS run's deck")
     try:
         dut = bench.dut_of_deck(deck)
         plan = bench.Plan(cond.spec, cond.corner, dut, bench.dut_devices(dut))
@@ -205,10 +215,10 @@ def remeasure(raw_path: Path, cond, netlist: str) -> tuple[dict, dict, dict]:
 
 # the report's fields that a check of its own judges, with its own message: the rest are compared
 # by report_problems
-OWN_MESSAGE = ("figures.*", "run.commit", "run.folders", "run.ui", "run.t0", "run.vth", "run.bits",
-               "run.lead_bits", "run.tail_bits", "run.command", "run.seed", "run.max_step", "run.stop",
-               "detail.outputs.*.height", "detail.outputs.*.width", "detail.outputs.*.dc_level",
-               "detail.outputs.*.errors")
+OWN_MESSAGE = tuple(f"figures.{k}" for k in bench.FIGURES) + (
+    "run.commit", "run.folders", "run.ui", "run.t0", "run.vth", "run.bits", "run.lead_bits", "run.tail_bits",
+    "run.command", "run.seed", "run.max_step", "run.stop",
+    "detail.outputs.*.height", "detail.outputs.*.width", "detail.outputs.*.dc_level")
 
 
 def differences(mine, theirs, path: str = "") -> list[tuple[str, object, object]]:
@@ -248,6 +258,22 @@ def report_problems(netlist: str, rep: dict, again: dict) -> list[str]:
                    for pat in OWN_MESSAGE):
             out.append(f"{netlist}: {path} in the report ({a!r}) is not what its run's files give ({b!r})")
     return out
+
+
+def folders_match(named: list, read: list) -> bool:
+    """The folders a report names are the folders read, part by part: an absolute name is the
+    folder itself; a relative one is relative to the repository that made the run (this one, or a
+    clone elsewhere), so the folder read must end with it."""
+    if len(named) != len(read):
+        return False
+    for n, f in zip(named, read):
+        n, f = Path(n), Path(f).resolve()
+        if n.is_absolute():
+            if n.resolve() != f:
+                return False
+        elif ".." in n.parts or f.parts[-len(n.parts):] != n.parts:
+            return False
+    return True
 
 
 def condition_problems(netlist: str, rep: dict, cond, run: dict, extraction: Path, gds: Path) -> list[str]:
@@ -302,13 +328,11 @@ def condition_problems(netlist: str, rep: dict, cond, run: dict, extraction: Pat
         if got != [str(v)]:
             out.append(f"{netlist}: the deck's {what} is {got or 'missing'}, the specification's corner "
                        f"'{cond.corner}' says {v}")
-    named = sorted(str((Path(f) if Path(f).is_absolute() else ROOT / f).resolve()) for f in r["folders"])
-    read = sorted(str(f) for f in run["folders"].values())
-    if named != read:
+    if not folders_match(r["folders"], list(run["folders"].values())):
         out.append(f"{netlist}: the report names the run folders {r.get('folders')}, the check read "
                    f"{[bench.rel(f) for f in run['folders'].values()]}")
     for path, c_raw in run["commits"].items():
-        if str(r["commit"]).lower() != c_raw.lower():
+        if r["commit"] != c_raw:           # ngspice writes the title in lower case: so does commit()
             out.append(f"{netlist}: the report's commit {r['commit']} is not the commit of its run "
                        f"({c_raw}, in {path})")
     return out
@@ -329,7 +353,7 @@ def deck_problems(netlist: str, per: dict, run: dict) -> list[str]:
         deck = folders[part] / "deck.cir"
         if not deck.is_file():
             raise CheckError(f"{deck}: the deck of the run's {part} part is missing: what ran is unknown")
-        got = deck.read_text()
+        got = text_of(deck, f"the deck of the run's {part} part")
         if got != text:
             g, w = got.splitlines(), text.splitlines()
             n = next((i for i, (x, y) in enumerate(zip(g, w)) if x != y), min(len(g), len(w)))
@@ -341,7 +365,7 @@ def deck_problems(netlist: str, per: dict, run: dict) -> list[str]:
         log = folders[part] / "ngspice.log"
         if not log.is_file():
             raise CheckError(f"{log}: the log of the run's {part} part is missing")
-        made["log"] = next((ln.split(":", 1)[1].strip().lower() for ln in log.read_text().splitlines()
+        made["log"] = next((ln.split(":", 1)[1].strip().lower() for ln in text_of(log, f"the log of the run's {part} part").splitlines()
                             if ln.startswith("Circuit:")), None)
         if part != "post":
             made["raw file"] = _raw(folders[part] / "out.raw").title.strip().lower()
@@ -392,7 +416,7 @@ def dut_problems(netlist: str, dut: str, extraction: Path, gds: Path) -> list[st
     if not extraction.is_file():
         raise CheckError(f"{extraction}: the extraction is missing (run `make pex`): the extracted run "
                          f"cannot be bound to the layout")
-    text, out = extraction.read_text(), []
+    text, out = text_of(extraction, "the extraction"), []
     if dut.strip() != text.strip():
         out.append(f"{netlist}: the DUT that its deck ran is not the extraction {bench.rel(extraction)} "
                    f"(a run of an older extraction, or of another netlist)")
@@ -423,11 +447,11 @@ def kpex_problems(netlist: str, extraction: Path, text: str) -> list[str]:
         if not f.is_file():
             return [f"{netlist}: the extraction {bench.rel(extraction)} has no kpex output beside it "
                     f"({bench.rel(f)} is missing): it cannot be shown to be an extraction"]
-    lt = lvs_log.read_text()
+    lt = text_of(lvs_log, "kpex's LVS log")
     if pex.MATCH_LINE not in lt or "Netlists don't match" in lt:
         return [f"{netlist}: kpex's own LVS ({bench.rel(lvs_log)}) does not say the netlists match"]
     try:
-        body = pex.finish(kpex_out.read_text(), top, spec.ports, netmod.render("pex"))
+        body = pex.finish(text_of(kpex_out, "kpex's netlist"), top, spec.ports, netmod.render("pex"))
     except SystemExit as e:
         return [f"{netlist}: kpex's output {bench.rel(kpex_out)} cannot be finished as an extraction: {e}"]
     parts = text.split("\n", 2)

@@ -887,6 +887,72 @@ def test_a_report_edited_in_any_field_fails_naming_it(inputs, capsys, path, muta
     assert rc == 1 and f"FAIL: {name}: {path} in the report" in out, out
 
 
+def _set(dotted, value):
+    def m(rep):
+        d, k = _at(rep, dotted)
+        d[k] = value
+    return m
+
+
+# edits that a loose comparison (case-folded, int() of a count, the known keys alone) would let by
+LOOSE_EDITS = [
+    ("commit in upper case", lambda rep: rep["run"].__setitem__("commit", rep["run"]["commit"].upper()),
+     r"the report's commit .* is not the commit of its run"),
+    ("errors as a string", _set("detail.outputs.vop.errors", "0"), r"detail\.outputs\.vop\.errors in the report \('0'\)"),
+    ("errors as a fraction", _set("detail.outputs.vom.errors", 0.9), r"vom has 0 bit error\(s\)|detail\.outputs\.vom\.errors"),
+    ("a figure more", _set("figures.area", 1e-9), r"figures\.area in the report"),
+]
+
+
+@pytest.mark.parametrize("what,mutate,match", LOOSE_EDITS, ids=[e[0] for e in LOOSE_EDITS])
+def test_a_report_edit_that_a_loose_comparison_would_miss_fails(inputs, capsys, what, mutate, match):
+    rep = json.loads(inputs["reports"]["schematic"].read_text())
+    if what == "commit in upper case" and rep["run"]["commit"] == rep["run"]["commit"].upper():
+        rep["run"]["commit"] = rep["run"]["commit"] + "x"      # a commit with no letters: still another string
+    else:
+        mutate(rep)
+    write_json(inputs["reports"]["schematic"], rep)
+    rc = run_check(inputs)
+    out = capsys.readouterr().out
+    assert rc == 1 and re.search(rf"FAIL: schematic: .*{match}", out), out
+
+
+def test_folders_named_relative_to_the_repository_that_made_the_run_pass(inputs, capsys):
+    """A run made in another clone names its folders relative to that clone: the folders read end
+    with those names."""
+    rep = json.loads(inputs["reports"]["schematic"].read_text())
+    rep["run"]["folders"] = [str(Path("schematic") / "run" / Path(f).name) for f in rep["run"]["folders"]]
+    write_json(inputs["reports"]["schematic"], rep)
+    rc = run_check(inputs)
+    assert rc == 0, capsys.readouterr().out
+
+
+@pytest.mark.parametrize("bad", [["other/run/{}"], ["../schematic/run/{}"], ["{}"]], ids=["other", "dotdot", "short"])
+def test_folders_that_are_not_the_ones_read_fail(inputs, capsys, bad):
+    rep = json.loads(inputs["reports"]["schematic"].read_text())
+    parts = [Path(f).name for f in rep["run"]["folders"]]
+    rep["run"]["folders"] = [bad[0].format(x) for x in parts][:-1] if bad[0] == "{}" else [bad[0].format(x) for x in parts]
+    write_json(inputs["reports"]["schematic"], rep)
+    rc = run_check(inputs)
+    out = capsys.readouterr().out
+    assert rc == 1 and "FAIL: schematic: the report names the run folders" in out, out
+
+
+@pytest.mark.parametrize("rel,what", [("prbs/deck.cir", "is not text"), ("op_vip_high/ngspice.log", "not text"),
+                                      ("post/ngspice.log", "not text")])
+def test_a_run_file_that_is_not_text_stops_the_check(inputs, rel, what):
+    f = inputs["raws"]["schematic"].parent.parent / rel
+    f.write_bytes(f.read_bytes() + b"\xff\xfe")
+    with pytest.raises(CheckError, match=what):
+        run_check(inputs)
+
+
+def test_an_extraction_that_is_not_text_stops_the_check(inputs):
+    shutil.copyfile(inputs["gds"], inputs["extraction"])
+    with pytest.raises(CheckError, match="the extraction is not text"):
+        run_check(inputs)
+
+
 def test_differences_finds_each_kind():
     a = {"x": 1.0, "y": [1, 2], "z": {"w": "a"}, "n": float("nan"), "b": True}
     assert check.differences(a, json.loads(json.dumps(a))) == []

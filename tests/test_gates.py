@@ -100,6 +100,9 @@ def test_netlist_faults_fail_lvs(layout, name, why):
 # netlist faults that the kit deck passes and that only the LVS gate's reading of the netlist (as
 # KLayout reads it) can see: (patch, the gate's complaint, the device it names)
 READING_FAULTS = [("cdl_i1n_m2", "lines", "I1N"), ("cdl_i1n_unequal_fingers", "lines", "I1N"),
+                  ("cdl_i1n_subckt_call_m2", "subcircuit call", "{'M': 2.0}"),
+                  ("cdl_i2n_named_i1n_ng3", "on 2 MOS lines", "I1N"), ("cdl_iso1_ap_only", "no w and l", "ISO1"),
+                  ("cdl_iso1_m2", "m=2", "ISO1"), ("cdl_i1n_extra_parameter", "parameter(s) NF", "I1N"),
                   ("cdl_i1n_parallel_upper_case", "fingers", "I1N"),
                   ("cdl_i3n_ng_on_indented_continuation", "fingers", "I3N"),
                   ("cdl_i3n_ng_before_comment", "fingers", "I3N"), ("cdl_i1n_junctions_stated", "junctions", "I1N"),
@@ -120,21 +123,55 @@ def reading_runs(layout):
 def test_a_netlist_the_kit_deck_passes_fails_the_gate_naming_the_device(reading_runs, name, what, device):
     p, s = reading_runs[name]
     assert p.returncode != 0 and s["verdict"] == "FAIL", s
-    assert s["kit_status"] == "PASS" and s["mismatches"] == [], s
+    assert s["kit_status"] == "PASS" and s["mismatches"] == [] and s["port_order"] == [], s
     hits = [x for x in s["size_mismatches"] if device in x and what in x]
     assert len(hits) >= 1 and len({x.split(":")[0] for x in s["size_mismatches"]}) == 1, s
 
 
-def test_a_netlist_with_the_device_in_a_subcircuit_passes(layout):
-    """The same device written inside a subcircuit called once: the deck flattens it, and so does
-    the gate's reading, so the electrically identical netlist passes."""
-    patch = ROOT_CASES / "lvs" / "cdl_i1n_in_a_subcircuit.patch"
-    assert patch.read_text().startswith("TEST INPUT, not a bug")
+def test_ports_swapped_behind_a_separator_fail_the_port_order(layout):
+    """The ports read as KLayout reads them: a right .subckt line hidden in a comment (after 0x1c)
+    does not hide the swapped one that the deck reads."""
+    p, s = lvs(layout["gds"], cdl_fault(layout, "cdl_ports_swapped_behind_a_separator"))
+    assert p.returncode != 0 and s["verdict"] == "FAIL" and s["kit_status"] == "PASS" and s["port_order"], s
+
+
+def test_tub_contacts_removed_fail_the_tub_tie_only(layout):
+    """The two n-tubs left floating under rings that stay on vddh: only the tub tie sees it."""
+    p, s = lvs(gds_fault(layout, "gds_tub_contacts_removed"), layout["cdl"])
+    assert p.returncode != 0 and s["verdict"] == "FAIL" and s["kit_status"] == "PASS" and s["mismatches"] == [] and s["size_mismatches"] == [], s
+    assert len(s["tub_ties"]) == 2 and all("expected vddh" in x for x in s["tub_ties"]), s
+
+
+# the same netlist written another way (tests/cases/lvs/): each must pass, as it passes the deck
+SAME_NETLISTS = ["cdl_i1n_in_a_subcircuit", "cdl_subckt_line_continued", "cdl_i1n_w_in_metres",
+                 "cdl_c1_value_before_model", "upper_case"]
+
+
+def same_netlist(layout, name):
     OUT.mkdir(parents=True, exist_ok=True)
-    dst = OUT / "cdl_i1n_in_a_subcircuit.cdl"
+    dst = OUT / f"{name}.cdl"
+    if name == "upper_case":            # every name and keyword in upper case, as some tools write
+        dst.write_text(layout["cdl"].read_text().upper())
+        return dst
+    patch = ROOT_CASES / "lvs" / f"{name}.patch"
+    assert patch.read_text().startswith("TEST INPUT, not a bug")
     shutil.copy(layout["cdl"], dst)
     subprocess.run(["patch", "--no-backup-if-mismatch", "-s", str(dst)], stdin=patch.open(), check=True)
-    p, s = lvs(layout["gds"], dst)
+    assert dst.read_text() != layout["cdl"].read_text()
+    return dst
+
+
+@pytest.fixture(scope="module")
+def same_runs(layout):
+    from concurrent.futures import ThreadPoolExecutor
+    cdls = {n: same_netlist(layout, n) for n in SAME_NETLISTS}
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        return dict(zip(cdls, ex.map(lambda c: lvs(layout["gds"], c), cdls.values())))
+
+
+@pytest.mark.parametrize("name", SAME_NETLISTS)
+def test_the_same_netlist_written_another_way_passes(same_runs, name):
+    p, s = same_runs[name]
     assert p.returncode == 0 and s["verdict"] == "PASS", s
 
 
@@ -149,13 +186,13 @@ def test_the_gates_reading_follows_klayouts(tmp_path):
     """Lines in parallel (drain and source swapped, nets in any case) share a key; L is read by
     value; a continuation line and a comment are read as KLayout reads them; lines after '.end'
     and in other subcircuits are not the block's."""
-    devs, boxes, problems = _read(tmp_path, ".subckt x a b c d\nMA1 a g s b sg13_lv_nmos W=4u L=0.13u ng=2 m=1\n"
+    devs, boxes, problems, pins = _read(tmp_path, ".subckt x a b c d\nMA1 a g s b sg13_lv_nmos W=4u L=0.13u ng=2 m=1\n"
                                   "MA2 S G A B sg13_lv_nmos W=6u\n   + L=130n ng=3 ; ng=1\n"
                                   "MB a g s b sg13_lv_nmos W=1u L=0.5u ng=1 m=2\nCC1 a b cap_cmim w=1u l=1u m=1\n"
                                   "DISO a t b isolbox l=2u w=3u\n.ends\n.subckt y a\nMA1 a a a a sg13_lv_nmos W=1u L=1u\n"
                                   ".ends\n.end\nMA1 a b c d sg13_lv_nmos W=1u L=1u ng=9\n")
     by = {d["name"]: d for d in devs}
-    assert set(by) == {"A1", "A2", "B"} and problems == []
+    assert set(by) == {"A1", "A2", "B"} and problems == [] and pins == ["A", "B", "C", "D"]
     assert by["A1"]["key"] == by["A2"]["key"] != by["B"]["key"]
     assert (by["A2"]["ng"], by["B"]["m"], by["A1"]["junctions"]) == (3, 2, {})
     assert boxes == [("ISO", {"L": pytest.approx(2e-6), "W": pytest.approx(3e-6)})]

@@ -13,14 +13,17 @@ run_lvs.py exits 0 on a mismatch, so the verdict is all of:
      junctions from its ng (unless as/ad/ps/pd are given) and simulate an isolbox from its w and l.
      So, from the netlist as KLayout's own SPICE reader reads it (continuations, comments, case,
      subcircuits flattened): each matched MOS is one line with m=1, ng equal to the drawn fingers
-     (the merged layout device's combined abstracts plus one) and no junction parameters; each
-     isolbox line's stated a and p are its w x l and 2 (w + l);
-  3. port order: the CDL's .subckt line lists the ports in the specification's interface order (the
-     deck matches pins by name, so a swap there would pass it while every bench that instantiates
-     the block by position is wired wrongly);
-  4. tub ties: each isolbox's contact ring is on the vddh net. The kit deck extracts the n-tub as a
-     net of its own (IHP-Open-PDK issue 875), so the CDL puts each tub on `tub_<box>` and LVS cannot
-     see the tie; this check probes the ring's Metal1 in a connectivity extraction of the metal stack.
+     (the merged layout device's combined abstracts plus one), no parameter but W, L, ng and m, and
+     a name of its own; each isolbox line states w and l, no m, and any a and p it states are its
+     w x l and 2 (w + l); no subcircuit call carries parameters (KLayout ignores them, ngspice
+     does not);
+  3. port order: the .subckt line, as KLayout reads it, lists the ports in the specification's
+     interface order (the deck matches pins by name, so a swap there would pass it while every
+     bench that instantiates the block by position is wired wrongly);
+  4. tub ties: each isolbox's n-tub is on the vddh net. The kit deck extracts the n-tub as a net
+     of its own (IHP-Open-PDK issue 875), so the CDL puts each tub on `tub_<box>` and LVS cannot
+     see the tie; this check follows each nBuLay region through the NWell ring, its n+ taps and
+     their contacts up the metal stack, in a connectivity extraction of the drawing.
 """
 import argparse
 import re
@@ -49,6 +52,12 @@ def name(o):
     return o.expanded_name() if hasattr(o, 'expanded_name') else o.name
 
 
+# the MOS line parameters the gate can vouch for: W, L and m (the deck compares W x m and L), ng
+# (the gate counts fingers) and the junctions (the gate requires them absent: KLayout reads AS and
+# AD as 0 when they are not given)
+MOS_PARAMS = {'W', 'L', 'M', 'NG', 'AS', 'AD', 'PS', 'PD'}
+
+
 class _Reader(db.NetlistSpiceReaderDelegate):
     """KLayout's SPICE reader, as the kit deck runs it (continuation and comment lines, case, '.end',
     subcircuits and their scope read by the same engine), keeping what the deck drops: each MOS
@@ -63,7 +72,12 @@ class _Reader(db.NetlistSpiceReaderDelegate):
         if element == 'D' and 'isolbox' in s.lower():
             element = 'Q'
         try:
-            return super().parse_element(s, element)
+            data = super().parse_element(s, element)
+            if element == 'X' and dict(data.parameters):
+                # KLayout ignores parameters on a subcircuit call (m=2 included); ngspice does not
+                self.problems.append(f'a subcircuit call ({s.strip()[:60]}) has parameters {dict(data.parameters)}: '
+                                     f'the kit deck ignores them, a simulation does not')
+            return data
         except RuntimeError:
             # as the kit's reader: a C, R or L line without a value (cap_cmim w l) gets a dummy one
             if element in 'CRL':
@@ -84,6 +98,10 @@ class _Reader(db.NetlistSpiceReaderDelegate):
             d = circuit.create_device(cls, name)
             for t, n in zip('DGSB', nets):
                 d.connect_terminal(t, n)
+            other = sorted(set(params) - MOS_PARAMS)
+            if other:
+                self.problems.append(f'{circuit.name}/{name}: parameter(s) {", ".join(other)} on a MOS line: the kit '
+                                     f'deck compares W x m and L only, so it cannot show what they change')
             for q in ('NG', 'M'):
                 v = params.get(q, 1.0)
                 if v != int(v) or v < 1:
@@ -100,7 +118,8 @@ class _Reader(db.NetlistSpiceReaderDelegate):
 
 
 def cdl_devices(cdl, top):
-    """(MOS devices, isolbox lines, problems) of the CDL's top circuit as KLayout reads it, its
+    """(MOS devices, isolbox lines, problems, the .subckt line's pins) of the CDL's top circuit as
+    KLayout reads it, its
     subcircuits flattened into it: each MOS {'name', 'key', 'ng', 'm', 'w', 'junctions'}, where
     'key' is what makes lines parallel for the deck (model, L, gate, bulk, source/drain pair)."""
     reader = _Reader()
@@ -112,6 +131,7 @@ def cdl_devices(cdl, top):
     c = netlist.circuit_by_name(top.upper()) or netlist.circuit_by_name(top)
     if c is None:
         fail(f'{cdl}: no .subckt {top}')
+    pins = [p.name() for p in c.each_pin()]
     for sub in list(netlist.each_circuit()):
         if sub.name not in (c.name, '.TOP') and sub.has_refs():
             netlist.flatten_circuit(sub)
@@ -124,7 +144,10 @@ def cdl_devices(cdl, top):
                          m=int(d.parameter('MULT')), w=d.parameter('W'),
                          junctions={q.lower(): d.parameter(q) for q in ('AS', 'AD', 'PS', 'PD') if d.parameter(q)}))
     boxes = [(n, p) for circ, n, p in reader.isolboxes if circ == c.name]
-    return devs, boxes, reader.problems
+    names = [d['name'] for d in devs]
+    problems = reader.problems + [f'device name {n} is on {names.count(n)} MOS lines: a device must be named once'
+                                  for n in sorted(set(names)) if names.count(n) > 1]
+    return devs, boxes, problems, pins
 
 
 def mos_problems(devs, cls, a, b, nl):
@@ -153,12 +176,17 @@ def mos_problems(devs, cls, a, b, nl):
 
 
 def isolbox_problems(boxes):
-    """An isolbox line's a and p (the deck compares those) must be its w x l and 2 (w + l) (the
-    simulation uses those) where both are stated."""
+    """An isolbox line states its w and l (the simulation uses them; without them the model's
+    defaults), has no multiplier, and any a and p it states (the deck compares those) are its
+    w x l and 2 (w + l)."""
     out = []
     for n, p in boxes:
         w, l = p.get('W'), p.get('L')
+        if p.get('M', 1.0) != 1.0:
+            out.append(f'isolbox {n}: m={p["M"]:g}: the deck compares one box, a simulation multiplies it')
         if w is None or l is None:
+            out.append(f'isolbox {n}: no w and l stated: a simulation takes the model\'s default size, '
+                       f'which the deck never sees')
             continue
         for q, want, f, unit in (('A', w * l, 1e12, 'um2'), ('P', 2 * (w + l), 1e6, 'um')):
             if q in p and abs(p[q] - want) > TOL * max(abs(want), 1e-30):
@@ -204,24 +232,34 @@ def compare_report(lvsdb, cdl_devs=None):
     return bad, sizes, n
 
 
-def port_order(cdl, top, ports):
-    """[] if the .subckt line of `top` lists exactly `ports` in order, else the complaint."""
-    for line in Path(cdl).read_text().splitlines():
-        t = line.split()
-        if len(t) >= 2 and t[0].lower() == '.subckt' and t[1] == top:
-            got = t[2:]
-            if got != list(ports):
-                return [f'port order: .subckt {top} {" ".join(got)}; the specification says {" ".join(ports)}']
-            return []
-    return [f'port order: no .subckt {top} line in {cdl}']
+def port_order(pins, top, ports):
+    """[] if the .subckt line of `top`, as KLayout reads it (`pins`, in order), lists exactly the
+    specification's `ports` in order (names in any case, as the deck reads them), else the complaint."""
+    if [x.lower() for x in pins] != [x.lower() for x in ports]:
+        return [f'port order: .subckt {top} {" ".join(pins)}; the specification says {" ".join(ports)}']
+    return []
+
+
+# the n-tub of an isolbox: nBuLay under it, joined by the NWell ring, its n+ taps (Activ in NWell
+# without pSD) and their contacts to Metal1
+NBULAY, NWELL, ACTIV, PSD, CONT = (32, 0), (31, 0), (1, 0), (14, 0), (6, 0)
 
 
 def tub_ties(gds, top):
-    """(boxes found, complaints): every isolbox's contact ring must be on the vddh net."""
+    """(tubs found, complaints): every isolbox's n-tub (each nBuLay region) must be on the vddh
+    net through its NWell ring, n+ taps, contacts and the metal stack: a connectivity extraction of
+    the drawing itself, flat or not, so that a ring with its contacts removed is a floating tub."""
     ly = db.Layout()
     ly.read(str(gds))
     cell = ly.cell(top)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(ly, cell, []))
+    nbl = l2n.make_layer(ly.layer(*NBULAY), 'nbl')
+    nw = l2n.make_layer(ly.layer(*NWELL), 'nw')
+    activ = l2n.make_layer(ly.layer(*ACTIV), 'activ')
+    psd = l2n.make_layer(ly.layer(*PSD), 'psd')
+    tap = (activ - psd) & nw
+    l2n.register(tap, 'tap')
+    cont = l2n.make_layer(ly.layer(*CONT), 'cont')
     metals = []
     for i, (drw, txt) in enumerate(STACK):
         m = l2n.make_layer(ly.layer(*drw), f'm{i}')
@@ -233,22 +271,28 @@ def tub_ties(gds, top):
         vl = l2n.make_layer(ly.layer(*v), f'v{i}')
         l2n.connect(metals[i], vl)
         l2n.connect(vl, metals[i + 1])
+    for a, b in ((nbl, nw), (nw, tap), (tap, cont), (cont, metals[0])):
+        l2n.connect(a)
+        l2n.connect(b)
+        l2n.connect(a, b)
     l2n.extract_netlist()
-    boxes, bad = 0, []
-    for inst in cell.each_inst():
-        if not inst.cell.name.lower().startswith('isolbox'):
+    tubs, bad = 0, []
+    for poly in db.Region(cell.begin_shapes_rec(ly.layer(*NBULAY))).merged().each():
+        tubs += 1
+        box = poly.bbox()
+        pt = box.center()
+        if not poly.inside(pt):
+            bad.append(f'nBuLay at {box.to_dtype(ly.dbu)}: not a box, its tub cannot be probed')
             continue
-        boxes += 1
-        bb = inst.dbbox()
-        # the ring's Metal1 runs 0.37..0.65 inside the outer edge (the PCell's own geometry)
-        probe = db.DPoint(bb.center().x, bb.top - 0.51)
-        net = l2n.probe_net(metals[0], probe)
+        net = l2n.probe_net(nbl, pt.to_dtype(ly.dbu))
         got = net.expanded_name() if net is not None else None
         if got is None or got.lower() != TUB_NET:
-            bad.append(f'isolbox at ({bb.left:.2f}, {bb.bottom:.2f}): ring on net {got}, expected {TUB_NET}')
-    if boxes == 0:
-        bad.append('no isolbox instance found: the tub-tie check found nothing to check')
-    return boxes, bad
+            d = box.to_dtype(ly.dbu)
+            bad.append(f'n-tub at ({d.left:.2f}, {d.bottom:.2f}): on net {got}, expected {TUB_NET} '
+                       f'(NWell ring, n+ tap, contact and metal to the vddh pin)')
+    if tubs == 0:
+        bad.append('no nBuLay found: the tub-tie check found nothing to check')
+    return tubs, bad
 
 
 def run(gds, cdl, top, run_dir, ports):
@@ -270,12 +314,11 @@ def run(gds, cdl, top, run_dir, ports):
     if rc != 0 or status is None or not lvsdb.is_file() or matched == mismatch_line:
         fail(f'run_lvs.py gave no verdict (rc={rc}, status={status}, match line {matched}, '
              f'mismatch line {mismatch_line}); see {run_dir / "run_lvs.out"}')
-    devs, boxes, unreadable = cdl_devices(cdl, top)
-    if unreadable:
-        fail(f'{cdl}: ' + '; '.join(unreadable) + ': a count that cannot be made is never a pass')
+    devs, boxes, unreadable, pins = cdl_devices(cdl, top)
     bad, sizes, n = compare_report(lvsdb, devs)
-    sizes += isolbox_problems(boxes)
-    order = port_order(cdl, top, ports)
+    # what the netlist states that the gate cannot show to be the drawn device fails it, by name
+    sizes += [f'netlist: {x}' for x in unreadable] + isolbox_problems(boxes)
+    order = port_order(pins, top, ports)
     boxes, tubs = tub_ties(gds, top)
     ok = status == 'PASS' and matched and not bad and not sizes and not order and not tubs
     summary = dict(gds=str(gds), cdl=str(cdl), top=top, verdict='PASS' if ok else 'FAIL', kit_status=status,

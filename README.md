@@ -93,19 +93,29 @@ sha256 the GDS whose area the check judges and the kpex CDL that renders now), e
 is the bench's own rendering under the specification (load, sources, supplies, corner, measures),
 each raw file and log was made by its deck (the deck's title carries a hash of its other lines, and
 ngspice writes the title into both), the report names the folders that were read, and its commit
-is the one each raw file carries in its title and a commit of this repository. The table prints the re-made figures, and each run's folder and commit as the raw files give
+is the one each raw file carries in its title and a commit of this repository. What files alone
+cannot show: a raw file or log replaced by another simulation's under a copied title, or kpex's
+own output edited and finished again, is not told from the real one; running the bench again
+(`make bench`, `make post`) and the extraction (`make pex`) is the answer to a doubt about them. The table prints the re-made figures, and each run's folder and commit as the raw files give
 them.
 
 The layout is DRC clean on the kit's full deck (density off: there is no tile yet) and LVS clean
 against the netlist: pins, devices and nets match, and matched devices agree in size (MOS W and L,
 cap_cmim w and l, isolbox a and p) and in how the netlist states each MOS. The kit's deck merges a
-layout's fingers into one device and compares W x m and L only, while the kit's models derive a
-line's junctions from its ng; so the LVS gate reads the netlist as KLayout's own SPICE reader does
-(continuation and comment lines, case, subcircuits) and requires each drawn MOS to be one line with
-m=1, ng equal to the drawn fingers (the merged layout device's parts) and no stated as/ad/ps/pd,
-and each isolbox line's stated a and p to be its w x l and 2 (w + l); a count that is not a whole
-number, or a netlist KLayout cannot read, stops the gate. Each of these has a planted netlist in
-`tests/cases/faults/` that the kit deck passes and the gate must fail (`tests/test_gates.py`).
+layout's fingers into one device and compares W x m and L only, reads an isolbox's a and p where a
+line states them, and ignores parameters on a subcircuit call, while a simulation derives a MOS
+line's junctions from its ng and sizes an isolbox by its w and l. So the LVS gate reads the netlist
+as KLayout's own SPICE reader does (continuation and comment lines, case, subcircuits flattened,
+the .subckt line's ports) and fails, naming the device, unless each drawn MOS is one line with
+m=1, ng equal to the drawn fingers (the merged layout device's parts), no parameter but W, L, ng
+and m, and a name of its own; each isolbox line states w and l, no m, and any a and p it states
+are w x l and 2 (w + l); no subcircuit call has parameters; and the ports are in the
+specification's order. The tub tie follows each nBuLay tub through its NWell ring, n+ taps and
+contacts up the metal stack to the vddh pin. Each of these has a planted netlist or layout in
+`tests/cases/faults/` that the kit deck passes and the gate must fail, and `tests/cases/lvs/` holds
+rewrites of the same netlist that must pass (`tests/test_gates.py`). Not seen: a layout whose
+fingers of one device differ in width while their count and total width are the drawn ones (the
+deck compares the totals, and the gate counts fingers).
 
 ## Layout of the repository
 
