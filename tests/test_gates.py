@@ -175,6 +175,19 @@ def test_the_same_netlist_written_another_way_passes(same_runs, name):
     assert p.returncode == 0 and s["verdict"] == "PASS", s
 
 
+def test_a_netlist_the_kit_cannot_read_stops_the_gate_quoting_the_kit(layout):
+    """A netlist the kit's reader stops on (W from a .param): no verdict, never a pass, and the
+    gate's message carries the kit's own error line."""
+    patch = ROOT_CASES / "lvs" / "cdl_i1n_w_from_param.patch"
+    assert patch.read_text().startswith("TEST INPUT, not a bug")
+    OUT.mkdir(parents=True, exist_ok=True)
+    dst = OUT / "cdl_i1n_w_from_param.cdl"
+    shutil.copy(layout["cdl"], dst)
+    subprocess.run(["patch", "--no-backup-if-mismatch", "-s", str(dst)], stdin=patch.open(), check=True)
+    p = make("lvs", f"GDS={layout['gds']}", f"CDL={dst}")
+    assert p.returncode != 0 and "gave no verdict" in p.stderr and "the kit says: ERROR:" in p.stderr, p.stderr
+
+
 def _read(tmp_path, text):
     from verification import lvs as lvsmod
     p = tmp_path / "x.cdl"

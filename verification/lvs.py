@@ -312,8 +312,10 @@ def run(gds, cdl, top, run_dir, ports):
     mismatch_line = "Netlists don't match" in out
     lvsdb = run_dir / f'{gds.stem}.lvsdb'
     if rc != 0 or status is None or not lvsdb.is_file() or matched == mismatch_line:
+        err = next((ln.strip() for ln in out.splitlines() if ln.strip().startswith('ERROR:')), None)
         fail(f'run_lvs.py gave no verdict (rc={rc}, status={status}, match line {matched}, '
-             f'mismatch line {mismatch_line}); see {run_dir / "run_lvs.out"}')
+             f'mismatch line {mismatch_line})' + (f'; the kit says: {err[:300]}' if err else '')
+             + f'; see {run_dir / "run_lvs.out"}')
     devs, boxes, unreadable, pins = cdl_devices(cdl, top)
     bad, sizes, n = compare_report(lvsdb, devs)
     # what the netlist states that the gate cannot show to be the drawn device fails it, by name

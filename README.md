@@ -113,9 +113,10 @@ are w x l and 2 (w + l); no subcircuit call has parameters; and the ports are in
 specification's order. The tub tie follows each nBuLay tub through its NWell ring, n+ taps and
 contacts up the metal stack to the vddh pin. Each of these has a planted netlist or layout in
 `tests/cases/faults/` that the kit deck passes and the gate must fail, and `tests/cases/lvs/` holds
-rewrites of the same netlist that must pass (`tests/test_gates.py`). Not seen: a layout whose
-fingers of one device differ in width while their count and total width are the drawn ones (the
-deck compares the totals, and the gate counts fingers).
+rewrites of the same netlist that must pass (`tests/test_gates.py`). A netlist the kit's reader
+cannot read (a `.param` value, a `.control` block) stops the gate, quoting the kit's error. Not
+seen: a layout whose fingers of one device differ in width while their count and total width are
+the drawn ones (the deck compares the totals, and the gate counts fingers).
 
 ## Layout of the repository
 
@@ -144,8 +145,9 @@ sections; `nss/ngspice.py` runs ngspice and reads its raw files itself). Tools: 
 * **Isolated p-wells and LVS.** M3/M5 sit in an isolated p-well at n1, M4/M6 at n2, the latch NMOS
   at vdd, every n-tub at vddh. The kit's LVS deck extracts an isolbox's tub as a net of its own
   (IHP-Open-PDK issue 875), so the kit-LVS CDL gives each tub a net `tub_<box>` and the deck runs
-  unchanged; the LVS gate adds a tub-tie check (each box's contact ring probed on vddh) and a
-  port-order check (the deck matches pins by name, so a swap in the `.subckt` line would pass it).
+  unchanged; the LVS gate adds a tub-tie check (each nBuLay tub followed through its ring's n+
+  taps and contacts to vddh) and a port-order check (the deck matches pins by name, so a swap in
+  the `.subckt` line would pass it).
 * **Extraction.** klayout-pex 2.5D RC with the MIM caps black-boxed. Its own LVS must match or the
   step fails. It leaves the three nBuLay tubs as nodes joined only through capacitors; the wrapper
   ties each to vddh through 100 Ohm and fails unless there is exactly one such node per isolbox. The
@@ -165,8 +167,8 @@ sections; `nss/ngspice.py` runs ngspice and reads its raw files itself). Tools: 
   first sizing's netlist: where a line they change has moved on (I1P is now 20 um in 10 fingers),
   the test makes the patch's own change (its ng) on the device's current line.
 * **Time.** `../shared/tools/ci-local --ref work` (a fresh clone, empty HOME, pinned to two cores)
-  on commit 72539f1: green in 361 s, venvs included; pytest 330 s for 588 tests. The heavy parts:
-  the KLayout DRC runs (about 20 s each), the LVS runs (about 5 s each, about two dozen of them,
-  the netlist-reading faults two at a time), one extraction of about 20 s, the schematic bench of
+  on commit 5b3a21a: green in 458 s, venvs included; pytest 413 s for 623 tests. The heavy parts:
+  the KLayout DRC runs (about 20 s each), the LVS runs (about 5 s each, about three dozen of them,
+  the netlist-reading cases two at a time), one extraction of about 20 s, the schematic bench of
   about 15 s, the extracted one of about 100 s and the two c-vom-eye case benches of about 15 s,
   each run once per session.
