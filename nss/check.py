@@ -204,13 +204,17 @@ def remeasure(raw_path: Path, cond, netlist: str) -> tuple[dict, dict, dict]:
         dut = bench.dut_of_deck(deck)
         plan = bench.Plan(cond.spec, cond.corner, dut, bench.dut_devices(dut))
         commits = {bench.rel(raw_path): _commit_of(raw, raw_path)}
+        titles = {"prbs": raw.title}
         for state in bench.STATES:
             op_path = folders[f"op_{state}"] / "out.raw"
-            commits[bench.rel(op_path)] = _commit_of(_raw(op_path), op_path)
-        again, per, _ = bench.report_of(plan, folders, netlist, cond.corner, commits[bench.rel(raw_path)])
+            op = _raw(op_path)
+            commits[bench.rel(op_path)] = _commit_of(op, op_path)
+            titles[f"op_{state}"] = op.title
+        plan.commit = commits[bench.rel(raw_path)]         # the run's, for its decks made again
+        again, per, _ = bench.report_of(plan, folders, netlist, cond.corner, plan.commit)
     except (ngspice.SimError, measure.MeasureError, bench.BenchError) as err:
         raise CheckError(f"{raw_path}: {err}") from None
-    return again, per, dict(folders=folders, commits=commits, deck=deck, raw=raw, plan=plan)
+    return again, per, dict(folders=folders, commits=commits, titles=titles, deck=deck, raw=raw, plan=plan)
 
 
 # the report's fields that a check of its own judges, with its own message: the rest are compared
@@ -340,35 +344,33 @@ def condition_problems(netlist: str, rep: dict, cond, run: dict, extraction: Pat
 
 def deck_problems(netlist: str, per: dict, run: dict) -> list[str]:
     """Each deck of the run is the bench's own rendering under the specification (the DUT the PRBS
-    deck holds, the commit its raw file names; the post pass at the eye's sample times), and each
-    raw file and log was made by its deck: its title (the deck's first line, which carries a hash
-    of the deck's other lines, bench.seal) is the deck's, as ngspice writes it (in lower case)."""
+    deck holds, the commit its raw file names), and each raw file and log was made by its deck:
+    its title (the deck's first line, which carries a hash of the deck's other lines, bench.seal)
+    is the deck's, as ngspice writes it (in lower case). The post pass's deck is held to the eye's
+    sample times by bench.report_of already (the check stops there); here only its log's title."""
     plan, folders = run["plan"], run["folders"]
-    plan.commit = _commit_of(run["raw"], folders["prbs"] / "out.raw")
     want = {f"op_{st}": bench.static_deck(plan, high) for st, high in bench.STATES.items()}
     want["prbs"] = bench.prbs_deck(plan)
     want["post"] = bench.post_deck(bench.POST_RAW, bench.post_inputs(plan, per), tuple(per[plan.outputs[0]]["window"]))
     out = []
     for part, text in want.items():
         deck = folders[part] / "deck.cir"
-        if not deck.is_file():
-            raise CheckError(f"{deck}: the deck of the run's {part} part is missing: what ran is unknown")
-        got = text_of(deck, f"the deck of the run's {part} part")
-        if got != text:
-            g, w = got.splitlines(), text.splitlines()
-            n = next((i for i, (x, y) in enumerate(zip(g, w)) if x != y), min(len(g), len(w)))
-            out.append(f"{netlist}: the deck {bench.rel(deck)} is not the bench's under the specification "
-                       f"(line {n + 1}: {(g[n] if n < len(g) else '(end)')[:80]!r}; the bench writes "
-                       f"{(w[n] if n < len(w) else '(end)')[:80]!r})")
-        title = text.split("\n", 1)[0].strip().lower()
-        made = {"log": None}
-        log = folders[part] / "ngspice.log"
-        if not log.is_file():
-            raise CheckError(f"{log}: the log of the run's {part} part is missing")
-        made["log"] = next((ln.split(":", 1)[1].strip().lower() for ln in text_of(log, f"the log of the run's {part} part").splitlines()
-                            if ln.startswith("Circuit:")), None)
         if part != "post":
-            made["raw file"] = _raw(folders[part] / "out.raw").title.strip().lower()
+            if not deck.is_file():
+                raise CheckError(f"{deck}: the deck of the run's {part} part is missing: what ran is unknown")
+            got = text_of(deck, f"the deck of the run's {part} part")
+            if got != text:
+                g, w = got.splitlines(), text.splitlines()
+                n = next((i for i, (x, y) in enumerate(zip(g, w)) if x != y), min(len(g), len(w)))
+                out.append(f"{netlist}: the deck {bench.rel(deck)} is not the bench's under the specification "
+                           f"(line {n + 1}: {(g[n] if n < len(g) else '(end)')[:80]!r}; the bench writes "
+                           f"{(w[n] if n < len(w) else '(end)')[:80]!r})")
+        title = text.split("\n", 1)[0].strip().lower()
+        log = text_of(folders[part] / "ngspice.log", f"the log of the run's {part} part")
+        made = {"log": next((ln.split(":", 1)[1].strip().lower() for ln in log.splitlines()
+                             if ln.startswith("Circuit:")), None)}
+        if part in run["titles"]:
+            made["raw file"] = run["titles"][part].strip().lower()
         for what, t in made.items():
             if t != title:
                 out.append(f"{netlist}: the {what} of {bench.rel(folders[part])} was not made by its deck "
@@ -451,7 +453,7 @@ def kpex_problems(netlist: str, extraction: Path, text: str) -> list[str]:
     if pex.MATCH_LINE not in lt or "Netlists don't match" in lt:
         return [f"{netlist}: kpex's own LVS ({bench.rel(lvs_log)}) does not say the netlists match"]
     try:
-        body = pex.finish(text_of(kpex_out, "kpex's netlist"), top, spec.ports, netmod.render("pex"))
+        body = pex.finish(text_of(kpex_out, "kpex's netlist"), top, spec.ports, netmod.render("pex"))[0]
     except SystemExit as e:
         return [f"{netlist}: kpex's output {bench.rel(kpex_out)} cannot be finished as an extraction: {e}"]
     parts = text.split("\n", 2)

@@ -174,28 +174,22 @@ def devices(text, top, ports):
     return devs
 
 
-def tubs_of(text, top, cdl_text):
-    """The nBuLay tub nodes of kpex's netlist: the capacitor-only inner nodes, one per isolbox of
-    the CDL, each anonymous; anything else fails (a floating node would be tied wrongly)."""
-    kports, kinds, use = parse(text, top)
-    want = expected_devices(cdl_text)
-    tubs = sorted(n for n, k in use.items() if k == {'C'} and n not in kports)
-    if len(tubs) != want.get('isolbox', 0) or not all(re.fullmatch(r'\\?\$I\d+', n) for n in tubs):
-        fail(f'capacitor-only nodes {tubs}: expected one anonymous tub per isolbox '
-             f'({want.get("isolbox", 0)}); a floating node would be tied wrongly')
-    return tubs
-
-
 def finish(text, top, ports_spec, cdl_text):
     """kpex's netlist `text` made into the bench's extracted netlist (below the source lines): its
-    devices checked against the CDL it was matched to, the tubs tied, the wrapper added. The spec
+    devices checked against the CDL it was matched to, the tubs tied (the capacitor-only inner
+    nodes, one anonymous node per isolbox of the CDL; anything else fails, as a floating node would
+    be tied wrongly), the wrapper added. Returns (netlist, element counts by kind, tubs). The spec
     check calls it again to show that an extraction file is kpex's output, finished."""
-    kinds = parse(text, top)[1]
+    kports, kinds, use = parse(text, top)
     want = expected_devices(cdl_text)
     got = {k: v for k, v in kinds.items() if k not in ('R', 'C')}
     if got != want:
         fail(f'kpex devices {got} differ from the CDL {want} (a capacitor dropped? see kpex log)')
-    return wrap(text, top, ports_spec, tubs_of(text, top, cdl_text))
+    tubs = sorted(n for n, k in use.items() if k == {'C'} and n not in kports)
+    if len(tubs) != want.get('isolbox', 0) or not all(re.fullmatch(r'\\?\$I\d+', n) for n in tubs):
+        fail(f'capacitor-only nodes {tubs}: expected one anonymous tub per isolbox '
+             f'({want.get("isolbox", 0)}); a floating node would be tied wrongly')
+    return wrap(text, top, ports_spec, tubs), kinds, tubs
 
 
 def run(gds, cdl, top, run_dir, ports_spec):
@@ -219,14 +213,11 @@ def run(gds, cdl, top, run_dir, ports_spec):
     spice = sub / f'{top}_k25d_pex_netlist.spice'
     if not spice.is_file():
         fail(f'kpex wrote no netlist {spice}')
-    text = spice.read_text()
-    kinds = parse(text, top)[1]
-    body = finish(text, top, ports_spec, cdl.read_text())
+    body, kinds, tubs = finish(spice.read_text(), top, ports_spec, cdl.read_text())
     dst = run_dir / f'{top}_extracted.spice'
     head = [SOURCE_GDS.format(sha256(gds), gds), SOURCE_CDL.format(sha256(cdl), cdl)]
     dst.write_text('\n'.join(head) + '\n' + body)
     got = {k: v for k, v in kinds.items() if k not in ('R', 'C')}
-    tubs = tubs_of(text, top, cdl.read_text())
     summary = dict(gds=str(gds), cdl=str(cdl), top=top, netlist=str(dst), devices=got,
                    resistors=kinds.get('R', 0), capacitors=kinds.get('C', 0), tubs_tied=tubs,
                    seconds=round(dt, 1), kpex_lvs='match', engine='kpex 2.5D RC, blackbox cap_cmim')
