@@ -41,6 +41,7 @@ help: ## list the targets
 	@grep -hE '^[a-zA-Z_-]+:.*## ' $(MAKEFILE_LIST) | awk -F':.*## ' '{printf "  %-10s %s\n", $$1, $$2}'
 
 $(VENV)/.done: requirements.txt
+	@command -v python3 >/dev/null || { echo "error: tool not on PATH: python3 (it makes the project's venv $(VENV))" >&2; exit 1; }
 	python3 -m venv $(VENV)
 	$(VENV)/bin/pip install -q --upgrade pip
 	$(VENV)/bin/pip install -q -r requirements.txt
@@ -57,8 +58,9 @@ $(PEX_VENV)/.done: requirements-pex.txt
 
 pex-venv: $(PEX_VENV)/.done ## klayout-pex in its own Python 3.12 venv
 
-env: $(VENV)/.done ## check PDK_ROOT, the kit and every tool on PATH (names what is missing)
-	$(PY) -m nss.envcheck
+# a miss prints 'error:' lines naming each missing thing; nss.envcheck exits 1, so make exits 2
+env: $(VENV)/.done ## check PDK_ROOT, the kit, every tool on PATH and Python 3.12 (names what is missing)
+	PY312='$(PY312)' $(PY) -m nss.envcheck
 
 netlists: env ## render B's netlist three ways (ngspice, kit-LVS CDL, kpex CDL) into build/netlists
 	$(PY) -m nss.netlist $(BUILD)/netlists

@@ -1,5 +1,6 @@
 """Session fixtures: each sign-off step runs once through its make target, as a user runs it."""
 import json
+import re
 import subprocess
 from pathlib import Path
 
@@ -8,6 +9,21 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
 FAULTS = ROOT / "tests" / "cases" / "faults"
+
+
+def readme_status(subject: str) -> int:
+    """The exit status that the README states for `subject` ("<subject> exits with status N", or
+    "<subject> stops with status N"), stated exactly once; the tests hold the behaviour to it."""
+    text = " ".join((ROOT / "README.md").read_text().split())
+    m = re.findall(re.escape(subject) + r" (?:exits|stops) with status (\d+)", text)
+    assert len(m) == 1, f"the README states the status of {subject!r} {len(m)} times, not once"
+    return int(m[0])
+
+
+# make's status when a step fails, and the environment module's own
+MAKE_FAILED = readme_status("make")
+MAKE_ENV_FAILED = readme_status("`make env`")
+ENVCHECK_FAILED = readme_status("`python -m nss.envcheck` run alone")
 
 
 def make(*args):

@@ -8,7 +8,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import pytest
 
-from conftest import BUILD, ROOT, make
+from conftest import BUILD, MAKE_FAILED, ROOT, make
 
 CASES = ROOT / "tests" / "fixtures" / "cases"
 
@@ -53,7 +53,7 @@ def test_vom_eye_case_fails_the_check_naming_the_output(vom_eye_runs, stem, benc
     name, miss = case_name(stem), VOM_EYE[stem][3]
     p = make("check", f"REPORT={BUILD / 'bench' / name / 'typical' / 'results.json'}",
              f"RAW={BUILD / 'sim' / 'bench' / name / 'typical' / 'prbs' / 'out.raw'}")
-    assert p.returncode != 0, p.stdout
+    assert p.returncode == MAKE_FAILED, p.stdout
     line = next((ln for ln in p.stdout.splitlines() if ln.startswith("FAIL: eye_vertical (schematic, typical)")), "")
     assert line.endswith("limit min 0.8 Vdd") and f" at {miss}," in line, p.stdout
     assert "spec check: FAIL" in p.stdout
@@ -103,7 +103,7 @@ def test_lvs_fingers_case_fails_naming_the_device(layout, patch, device):
     from test_gates import lvs
     cdl = case_cdl(layout, patch)
     p, s = lvs(layout["gds"], cdl)
-    assert p.returncode != 0 and s["verdict"] == "FAIL", s
+    assert p.returncode == MAKE_FAILED and s["verdict"] == "FAIL", s
     assert any(f"/{device} fingers:" in x for x in s["size_mismatches"]), s
     assert device in p.stdout
 
@@ -163,7 +163,7 @@ def test_report_edit_case_fails_the_check_naming_it(case, bench_schematic, bench
     copy = tmp_path / "results.json"
     copy.write_text(json.dumps(rep, indent=1))
     p = make("check", f"REPORT={copy}")
-    assert p.returncode != 0, p.stdout
+    assert p.returncode == MAKE_FAILED, p.stdout
     assert re.search(NAMES[case["id"]], p.stdout), p.stdout
     run_line = next(ln for ln in p.stdout.splitlines() if ln.startswith("run schematic typical:"))
     assert "0123456789abcdef" not in run_line and "/other/" not in run_line, run_line

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import BUILD, make, must
+from conftest import BUILD, MAKE_FAILED, make, must
 from nss import spec as specmod
 
 
@@ -22,7 +22,7 @@ def test_drc_is_clean(layout):
     s = json.loads((BUILD / "drc" / "ls_b" / "drc_summary.json").read_text())
     assert s["errors"] == 0 and s["per_rule"] == {}
     assert s["categories"] >= 500, "the full deck did not run"
-    assert "0 result(s)" in p.stdout
+    assert "DRC ls_b: PASS, 0 result(s)" in p.stdout, p.stdout
 
 
 def test_lvs_matches_with_ports_and_tubs(layout):
@@ -96,7 +96,7 @@ def test_check_judges_the_raw_files_not_the_reports_word(damaged):
     d["figures"]["eye_vertical"] = d["independent"]["eye_vertical"] = lim - 1e-4
     rep.write_text(json.dumps(d))
     p = make("check", f"REPORT={rep}", f"RAW={raw}")
-    assert p.returncode != 0 and "schematic: eye_vertical in the report" in p.stdout
+    assert p.returncode == MAKE_FAILED and "schematic: eye_vertical in the report" in p.stdout
     row = next(ln for ln in p.stdout.splitlines() if ln.startswith("eye_vertical "))
     assert f"{true * 1e3:.4g} mV" in row, row
 
@@ -105,7 +105,7 @@ def test_check_fails_on_a_removed_raw_file(damaged):
     rep, raw = damaged
     raw.unlink()
     p = make("check", f"RAW={raw}")
-    assert p.returncode != 0 and "not found" in p.stderr
+    assert p.returncode == MAKE_FAILED and "not found" in p.stderr
 
 
 def test_check_fails_on_a_garbled_raw_file(damaged):
@@ -113,16 +113,16 @@ def test_check_fails_on_a_garbled_raw_file(damaged):
     data = raw.read_bytes()
     raw.write_bytes(data[: len(data) // 2])
     p = make("check", f"RAW={raw}")
-    assert p.returncode != 0 and "garbled raw file" in p.stderr
+    assert p.returncode == MAKE_FAILED and "garbled raw file" in p.stderr
 
 
 def test_check_fails_on_a_removed_or_garbled_report(damaged):
     rep, raw = damaged
     p = make("check", f"REPORT={rep.parent / 'none.json'}")
-    assert p.returncode != 0 and "missing" in p.stderr
+    assert p.returncode == MAKE_FAILED and "missing" in p.stderr
     rep.write_text(rep.read_text()[:500])
     p = make("check", f"REPORT={rep}")
-    assert p.returncode != 0 and "garbled report" in p.stderr
+    assert p.returncode == MAKE_FAILED and "garbled report" in p.stderr
 
 
 def test_check_fails_when_the_report_is_not_its_raw_files(damaged):
@@ -134,7 +134,7 @@ def test_check_fails_when_the_report_is_not_its_raw_files(damaged):
     d["independent"]["dc_level"] += 1e-4
     rep.write_text(json.dumps(d))
     p = make("check", f"REPORT={rep}", f"RAW={raw}")
-    assert p.returncode != 0 and "is not what its raw file" in p.stdout
+    assert p.returncode == MAKE_FAILED and "is not what its raw file" in p.stdout
 
 
 def test_check_fails_on_the_schematic_run_given_as_the_extracted_one(damaged):
@@ -145,7 +145,7 @@ def test_check_fails_on_the_schematic_run_given_as_the_extracted_one(damaged):
     d["run"]["netlist"] = "extracted"
     rep.write_text(json.dumps(d))
     p = make("check", f"REPORT_EXT={rep}", f"RAW_EXT={raw}")
-    assert p.returncode != 0 and "FAIL: extracted: the DUT that its deck ran is not the extraction" in p.stdout, p.stdout
+    assert p.returncode == MAKE_FAILED and "FAIL: extracted: the DUT that its deck ran is not the extraction" in p.stdout, p.stdout
 
 
 def test_check_fails_on_an_extraction_of_another_layout(damaged, fault_dir):
@@ -158,7 +158,7 @@ def test_check_fails_on_an_extraction_of_another_layout(damaged, fault_dir):
     gds = fault_dir / "ls_b.gds"
     ly.write(str(gds))
     p = make("check", f"GDS={gds}")
-    assert p.returncode != 0 and "FAIL: extracted: the extraction" in p.stdout and "not of the layout" in p.stdout, p.stdout
+    assert p.returncode == MAKE_FAILED and "FAIL: extracted: the extraction" in p.stdout and "not of the layout" in p.stdout, p.stdout
 
 
 @pytest.fixture
@@ -215,7 +215,7 @@ def test_an_extraction_that_is_not_kpexs_fails(extraction_copy, what, forge, mat
 @pytest.mark.parametrize("target,var", [("drc", "GDS"), ("lvs", "GDS"), ("lvs", "CDL"), ("pex", "GDS")])
 def test_gate_fails_on_a_missing_input(target, var, fault_dir, layout):
     p = make(target, f"{var}={fault_dir / 'missing.gds'}")
-    assert p.returncode != 0 and "not found" in p.stderr
+    assert p.returncode == MAKE_FAILED and "not found" in p.stderr
 
 
 @pytest.mark.parametrize("target,var", [("drc", "GDS"), ("lvs", "GDS"), ("lvs", "CDL"), ("pex", "GDS")])
@@ -225,4 +225,5 @@ def test_gate_fails_on_a_garbled_input(target, var, fault_dir, layout):
     data = src.read_bytes()
     bad.write_bytes(data[: len(data) // 3] + b"\x00garbage" * 7)
     p = make(target, f"{var}={bad}")
-    assert p.returncode != 0, p.stdout + p.stderr
+    assert p.returncode == MAKE_FAILED, p.stdout + p.stderr
+    assert "error: " in p.stderr or "FAIL" in p.stdout, p.stdout + p.stderr

@@ -12,7 +12,7 @@ import klayout.db as db
 
 import pytest
 
-from conftest import BUILD, FAULTS, make
+from conftest import BUILD, FAULTS, MAKE_FAILED, make
 
 ROOT_CASES = FAULTS.parent
 
@@ -64,7 +64,8 @@ def lvs(gds, cdl):
 def test_spacing_cut_fails_drc_only(layout):
     gds = gds_fault(layout, "gds_spacing_cut")
     p, s = drc(gds)
-    assert p.returncode != 0 and s["errors"] >= 1 and "M1.b" in s["per_rule"], s["per_rule"]
+    assert p.returncode == MAKE_FAILED and s["errors"] >= 1 and "M1.b" in s["per_rule"], s["per_rule"]
+    assert "DRC ls_b: FAIL," in p.stdout, p.stdout
     p, s = lvs(gds, layout["cdl"])
     assert p.returncode == 0 and s["verdict"] == "PASS", s
 
@@ -73,7 +74,7 @@ def test_spacing_cut_fails_drc_only(layout):
 def test_layout_short_and_open_fail_lvs_only(layout, name):
     gds = gds_fault(layout, name)
     p, s = lvs(gds, layout["cdl"])
-    assert p.returncode != 0 and s["verdict"] == "FAIL" and s["kit_status"] == "FAIL", s
+    assert p.returncode == MAKE_FAILED and s["verdict"] == "FAIL" and s["kit_status"] == "FAIL", s
     p, s = drc(gds)
     assert p.returncode == 0 and s["errors"] == 0, s["per_rule"]
 
@@ -84,7 +85,7 @@ def test_layout_short_and_open_fail_lvs_only(layout, name):
 def test_netlist_faults_fail_lvs(layout, name, why):
     cdl = cdl_fault(layout, name)
     p, s = lvs(layout["gds"], cdl)
-    assert p.returncode != 0 and s["verdict"] == "FAIL", s
+    assert p.returncode == MAKE_FAILED and s["verdict"] == "FAIL", s
     if why == "kit":
         assert s["kit_status"] == "FAIL"
     elif why == "fingers":
@@ -122,7 +123,7 @@ def reading_runs(layout):
 @pytest.mark.parametrize("name,what,device", READING_FAULTS, ids=[f[0] for f in READING_FAULTS])
 def test_a_netlist_the_kit_deck_passes_fails_the_gate_naming_the_device(reading_runs, name, what, device):
     p, s = reading_runs[name]
-    assert p.returncode != 0 and s["verdict"] == "FAIL", s
+    assert p.returncode == MAKE_FAILED and s["verdict"] == "FAIL", s
     assert s["kit_status"] == "PASS" and s["mismatches"] == [] and s["port_order"] == [], s
     hits = [x for x in s["size_mismatches"] if device in x and what in x]
     assert len(hits) >= 1 and len({x.split(":")[0] for x in s["size_mismatches"]}) == 1, s
@@ -132,13 +133,13 @@ def test_ports_swapped_behind_a_separator_fail_the_port_order(layout):
     """The ports read as KLayout reads them: a right .subckt line hidden in a comment (after 0x1c)
     does not hide the swapped one that the deck reads."""
     p, s = lvs(layout["gds"], cdl_fault(layout, "cdl_ports_swapped_behind_a_separator"))
-    assert p.returncode != 0 and s["verdict"] == "FAIL" and s["kit_status"] == "PASS" and s["port_order"], s
+    assert p.returncode == MAKE_FAILED and s["verdict"] == "FAIL" and s["kit_status"] == "PASS" and s["port_order"], s
 
 
 def test_tub_contacts_removed_fail_the_tub_tie_only(layout):
     """The two n-tubs left floating under rings that stay on vddh: only the tub tie sees it."""
     p, s = lvs(gds_fault(layout, "gds_tub_contacts_removed"), layout["cdl"])
-    assert p.returncode != 0 and s["verdict"] == "FAIL" and s["kit_status"] == "PASS" and s["mismatches"] == [] and s["size_mismatches"] == [], s
+    assert p.returncode == MAKE_FAILED and s["verdict"] == "FAIL" and s["kit_status"] == "PASS" and s["mismatches"] == [] and s["size_mismatches"] == [], s
     assert len(s["tub_ties"]) == 2 and all("expected vddh" in x for x in s["tub_ties"]), s
 
 
@@ -185,7 +186,7 @@ def test_a_netlist_the_kit_cannot_read_stops_the_gate_quoting_the_kit(layout):
     shutil.copy(layout["cdl"], dst)
     subprocess.run(["patch", "--no-backup-if-mismatch", "-s", str(dst)], stdin=patch.open(), check=True)
     p = make("lvs", f"GDS={layout['gds']}", f"CDL={dst}")
-    assert p.returncode != 0 and "gave no verdict" in p.stderr and "the kit says: ERROR:" in p.stderr, p.stderr
+    assert p.returncode == MAKE_FAILED and "gave no verdict" in p.stderr and "the kit says: ERROR:" in p.stderr, p.stderr
 
 
 def _read(tmp_path, text):

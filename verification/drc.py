@@ -67,7 +67,8 @@ def main(argv=None):
     ap.add_argument('--run-dir', required=True)
     a = ap.parse_args(argv)
     s = run(a.gds, a.top, a.run_dir)
-    print(f'DRC {s["top"]}: {s["errors"]} result(s) over {s["categories"]} rule categories, {s["seconds"]} s')
+    verdict = 'FAIL' if s['errors'] else 'PASS'
+    print(f'DRC {s["top"]}: {verdict}, {s["errors"]} result(s) over {s["categories"]} rule categories, {s["seconds"]} s')
     for rule, n in sorted(s['per_rule'].items()):
         print(f'  {rule:24s} {n}')
     sys.exit(1 if s['errors'] else 0)

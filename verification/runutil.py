@@ -37,9 +37,13 @@ def kit_tech():
 
 
 def check_top(gds, top):
-    """Catch an unknown cell before the kit scripts, which would fail later with a less direct message."""
+    """Catch an unreadable layout or an unknown cell before the kit scripts, which would fail later
+    with a less direct message."""
     ly = db.Layout()
-    ly.read(str(gds))
+    try:
+        ly.read(str(gds))
+    except RuntimeError as e:
+        fail(f'{gds}: KLayout cannot read it as a layout: {e}')
     names = [c.name for c in ly.top_cells()]
     if ly.cell(top) is None:
         fail(f'cell {top!r} not in {gds} (top cells: {", ".join(names)})')

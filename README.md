@@ -22,8 +22,8 @@ make         # the main job: B's sign-off at typical (creates .venv, .venv-pex a
 make test    # the tests: every gate on the real design, every planted fault, then the unmet list
 ```
 
-Both need `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`, and ngspice, KLayout, git,
-make and patch on `PATH` (`make env` names anything missing). The Makefile sets `PDK=ihp-sg13g2`
+Both need `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`, python3, ngspice, KLayout,
+git, make and patch on `PATH`, and Python 3.12 (`make env` names each one missing). The Makefile sets `PDK=ihp-sg13g2`
 itself. It makes the Python venv `.venv` from `requirements.txt` and, for extraction, `.venv-pex`
 with klayout-pex on Python 3.12 (pyenv's, or a `python3.12` on PATH). The tools' per-user files go
 to `build/cache` (the Makefile exports pip's and uv's cache folders, `MPLCONFIGDIR` for matplotlib's
@@ -38,7 +38,7 @@ What `make` writes, step by step (`make help` lists the targets):
 
 | step | target | writes |
 |---|---|---|
-| environment | `env` | nothing: exits 1 naming a missing tool, kit file or variable |
+| environment | `env` | `.venv` when it is missing or older than `requirements.txt`, else nothing; on a miss an `error:` line naming each missing tool, kit file, variable or Python 3.12, and `make env` exits with status 2 |
 | bench | `bench` | `build/bench/schematic/typical/results.json`, `eye.png`; runs in `build/sim/bench/...` |
 | layout | `layout` | `build/layout/ls_b.gds`, `ls_b.png`, `ls_b.cdl` (kit LVS), `ls_b_pex.cdl` (kpex) |
 | DRC | `drc GDS=` | `build/drc/<gds>/drc_summary.json` and the kit's report database |
@@ -47,8 +47,12 @@ What `make` writes, step by step (`make help` lists the targets):
 | post-layout bench | `post` | `build/bench/extracted/typical/results.json`, `eye.png` |
 | spec check | `check REPORT= RAW= REPORT_EXT= RAW_EXT=` | the table below on stdout, `build/check/spec_check.json` |
 
-Every gate exits non-zero on a miss; each takes its input as a make variable so that a damaged copy
-goes through the same gate (the tests do exactly that).
+A step that fails (a gate's miss, a missing input, a missing tool) prints `error:` or its FAIL, and
+make stops with status 2: that is make's own status for a failed recipe, whatever the step's program
+returned (`python -m nss.envcheck` run alone exits with status 1). `tests/test_env.py` runs `make
+env` without each tool, kit file and variable and holds both statuses to these sentences. Each gate
+takes its input as a make variable so that a damaged copy goes through the same gate (the tests do
+exactly that).
 
 ## The spec check (schematic and extracted, side by side)
 
