@@ -1,6 +1,7 @@
 """Session fixtures: each sign-off step runs once through its make target, as a user runs it."""
 import json
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -26,9 +27,14 @@ MAKE_ENV_FAILED = readme_status("`make env`")
 ENVCHECK_FAILED = readme_status("`python -m nss.envcheck` run alone")
 
 
-def make(*args):
-    """`make ARGS` in the repository; returns the CompletedProcess (output captured)."""
-    return subprocess.run(["make", "--no-print-directory", *args], cwd=ROOT, capture_output=True,
+# found once, on the PATH the tests start with, so that a test may run make under a PATH without it
+MAKE = shutil.which("make") or "make"
+
+
+def make(*args, env=None):
+    """`make ARGS` in the repository (env: the environment, else this one); returns the
+    CompletedProcess (output captured)."""
+    return subprocess.run([MAKE, "--no-print-directory", *args], cwd=ROOT, env=env, capture_output=True,
                           text=True, stdin=subprocess.DEVNULL)
 
 

@@ -8,19 +8,15 @@ from pathlib import Path
 
 import pytest
 
-from conftest import ENVCHECK_FAILED, MAKE_ENV_FAILED, MAKE_FAILED, ROOT
+from conftest import ENVCHECK_FAILED, MAKE_ENV_FAILED, MAKE_FAILED, ROOT, make
 from nss import envcheck
 
-README = (ROOT / "README.md").read_text()
-# make's own variables would make the nested make a sub-make of the one that runs the tests
-MAKE_VARS = ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")
-MAKE = "/usr/bin/make" if Path("/usr/bin/make").exists() else "make"
 # the tools the README's set-up names (python3 also has a test of its own, on a clone without a venv)
 TOOLS = ["python3", "ngspice", "klayout", "git", "make", "patch"]
 
 
 def base_env(**change):
-    env = {k: v for k, v in os.environ.items() if k not in MAKE_VARS}
+    env = dict(os.environ)
     for k, v in change.items():
         if v is None:
             env.pop(k, None)
@@ -40,11 +36,6 @@ def path_without(tool: str, where: Path) -> str:
             if f != tool and not link.exists() and not link.is_symlink() and os.access(os.path.join(d, f), os.X_OK):
                 link.symlink_to(os.path.join(d, f))
     return str(where)
-
-
-def make_env(env, *args):
-    return subprocess.run([MAKE, "--no-print-directory", "env", *args], cwd=ROOT, env=env,
-                          capture_output=True, text=True, stdin=subprocess.DEVNULL)
 
 
 def fake_kit(tmp: Path, leave_out: str | None) -> Path:
@@ -75,45 +66,45 @@ def test_the_readme_states_make_s_status_and_the_module_s():
 
 
 def test_make_env_passes_here():
-    p = make_env(base_env())
+    p = make("env", env=base_env())
     assert p.returncode == 0 and "environment ok" in p.stdout, p.stdout + p.stderr
 
 
 @pytest.mark.parametrize("value", [None, ""], ids=["unset", "empty"])
 def test_make_env_without_pdk_root(value):
-    p = make_env(base_env(PDK_ROOT=value))
+    p = make("env", env=base_env(PDK_ROOT=value))
     assert p.returncode == MAKE_ENV_FAILED, p.stderr
     assert_named(p, "PDK_ROOT is not set")
 
 
 def test_make_env_with_pdk_root_holding_no_kit(tmp_path):
-    p = make_env(base_env(PDK_ROOT=str(tmp_path)))
+    p = make("env", env=base_env(PDK_ROOT=str(tmp_path)))
     assert p.returncode == MAKE_ENV_FAILED, p.stderr
     assert_named(p, f"PDK_ROOT={tmp_path} holds no ihp-sg13g2 kit")
 
 
 def test_the_fake_kit_is_whole(tmp_path):
     """the fake kit of the next test passes when it leaves nothing out, so a miss there is the file's"""
-    p = make_env(base_env(PDK_ROOT=str(fake_kit(tmp_path, None))))
+    p = make("env", env=base_env(PDK_ROOT=str(fake_kit(tmp_path, None))))
     assert p.returncode == 0, p.stderr
 
 
 @pytest.mark.parametrize("missing", envcheck.KIT_FILES)
 def test_make_env_with_a_kit_file_missing(tmp_path, missing):
-    p = make_env(base_env(PDK_ROOT=str(fake_kit(tmp_path, missing))))
+    p = make("env", env=base_env(PDK_ROOT=str(fake_kit(tmp_path, missing))))
     assert p.returncode == MAKE_ENV_FAILED, p.stderr
     assert_named(p, f"kit file missing: $PDK_ROOT/ihp-sg13g2/{missing}")
 
 
 @pytest.mark.parametrize("tool", TOOLS)
 def test_make_env_without_a_tool(tmp_path, tool):
-    p = make_env(base_env(PATH=path_without(tool, tmp_path / "bin")))
+    p = make("env", env=base_env(PATH=path_without(tool, tmp_path / "bin")))
     assert p.returncode == MAKE_ENV_FAILED, p.stderr
     assert_named(p, f"tool not on PATH: {tool} ")
 
 
 def test_make_env_names_every_miss_at_once(tmp_path):
-    p = make_env(base_env(PDK_ROOT=None, PATH=path_without("ngspice", tmp_path / "bin")), "PY312=")
+    p = make("env", "PY312=", env=base_env(PDK_ROOT=None, PATH=path_without("ngspice", tmp_path / "bin")))
     assert p.returncode == MAKE_ENV_FAILED, p.stderr
     assert_named(p, "PDK_ROOT is not set", "tool not on PATH: ngspice ", "no Python 3.12 found")
 
@@ -124,7 +115,7 @@ def test_make_env_names_every_miss_at_once(tmp_path):
                          ids=["none", "not there", "another version"])
 def test_make_env_without_python_3_12(py, named):
     assert sys.version_info[:2] != (3, 12), "the project's venv is the other version this test needs"
-    p = make_env(base_env(), f"PY312={py}")
+    p = make("env", f"PY312={py}", env=base_env())
     assert p.returncode == MAKE_ENV_FAILED, p.stderr
     assert_named(p, named)
 
@@ -132,7 +123,7 @@ def test_make_env_without_python_3_12(py, named):
 def test_make_env_without_python3_names_it_before_the_venv(tmp_path):
     # a fresh clone: the venv is still to be made, and python3 (which makes it) is not on PATH
     env = base_env(PATH=path_without("python3", tmp_path / "bin"))
-    p = make_env(env, f"VENV={tmp_path / 'venv'}")
+    p = make("env", f"VENV={tmp_path / 'venv'}", env=env)
     assert p.returncode == MAKE_ENV_FAILED, p.stderr
     assert "error: tool not on PATH: python3 " in p.stderr, p.stderr
     assert not (tmp_path / "venv").exists()
